@@ -1,0 +1,34 @@
+* SUPPLY BRANCHES
+vdd_rf vdd_rf 0 {vdd}
+vdd_lo vdd_lo 0 {vdd}
+vdd_lo_in vdd_lo_in 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+
+* ENABLE FROM A KIT INVERTER
+* en is the complement of en_in, which steps from en_in0 to en_in1 at ten.
+vdd_en vdd_en 0 {vdd}
+ven en_in 0 pwl(0 {en_in0} {ten} {en_in0} {ten+20p} {en_in1})
+xenp en en_in vdd_en vdd_en sg13_lv_pmos w=2u l=0.13u
+xenn en en_in 0 0 sg13_lv_nmos w=1u l=0.13u
+
+* REFERENCE CURRENT FROM A KIT PMOS MIRROR
+* The output device has a supply of its own, so the current drawn at iref can be read.
+vdd_ref vdd_ref 0 {vdd}
+vdd_refo vdd_refo 0 {vdd}
+iref_gen ref_d 0 50u
+xrefd ref_d ref_d vdd_ref vdd_ref sg13_lv_pmos w=4u l=1u
+xrefo iref ref_d vdd_refo vdd_refo sg13_lv_pmos w=4u l=1u
+
+* LO FROM 50 OHM
+vlo lo_s 0 sin(0 {sqrt(8*50*1e-3*10**(lo_dbm/10))} {flo})
+rlo lo_s lo 50
+
+xdut vdd_rf vdd_lo vdd_lo_in vdd_bias 0 lo bbp bbn rfp rfn en iref cutring_rails
+
+* AC-COUPLED 100 OHM DIFFERENTIAL LOAD
+cop rfp outp 10p
+con rfn outn 10p
+rload outp outn 100
+* DC path for the floating load; 1 Mohm changes nothing at 150 MHz or 5.8 GHz.
+rdcp outp 0 1meg
+rdcn outn 0 1meg

@@ -1,0 +1,138 @@
+LO input stage loop gain, broken between lo_i and lo_fb by Tian's double injection
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vsup_bench vdd_bench 0 {vdd}
+
+* ENABLE
+ven en 0 {vdd}
+xmenb_n enb en 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmenb_p enb en vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u ng=1
+xmena_n ena enb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmena_p ena enb vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u ng=1
+
+* LO SOURCE
+vlo lo_src 0 dc 0
+rlo lo_src lo 50
+
+* STAGE WITH THE LOOP BROKEN
+* The series source sits between the inverter output (lo_i) and the feedback resistor (lo_fb),
+* the shunt source injects into lo_i. Each AC run drives one of them.
+xlo_in lo lo_i lo_fb enb vdd 0 cutring_lo_in
+vinj lo_fb lo_i dc 0 ac 1
+iinj 0 lo_i dc 0 ac 0
+* Raised to 1 uF in the last run only, so that lo_i is held and the input node shows no Miller gain.
+chold lo_i 0 1e-18
+
+* CHAIN AND DRIVER LOAD
+xchain lo_i ena lo_x vdd 0 cutring_lo_chain
+vcm cm 0 {vdd/2}
+vbn bn 0 {min(vdd/2+0.45, vdd-0.05)}
+vbp bp 0 {max(vdd/2-0.45, 0.05)}
+xdrvn_n dn lo_x 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+xdrvn_p dn lo_x vdd vdd sg13_lv_pmos w=25u l=0.13u ng=5
+xccn gn dn cap_cmim w=19u l=19u
+xgn1 cm gn cm 0 sg13_lv_nmos w=46u l=0.13u ng=8
+xgn2 cm gn cm 0 sg13_lv_nmos w=46u l=0.13u ng=8
+xrbn gn bn 0 rppd w=1u l=3.8u b=0
+xdrvp_n dp lo_x 0 0 sg13_lv_nmos w=23u l=0.13u ng=4
+xdrvp_p dp lo_x vdd vdd sg13_lv_pmos w=58u l=0.13u ng=10
+xccp gp dp cap_cmim w=28u l=28u
+xgp1 cm gp cm vdd sg13_lv_pmos w=112u l=0.13u ng=20
+xgp2 cm gp cm vdd sg13_lv_pmos w=112u l=0.13u ng=20
+xrbp gp bp 0 rppd w=1u l=3.8u b=0
+
+* REFERENCE LOOP
+* A transconductor into RL || CL, broken before Rs into RA || CA. Its return ratio is known in closed form,
+* so the same reduction run on it checks the sign convention.
+gref lref 0 aref 0 20m
+rlref lref 0 1k
+clref lref 0 0.1p
+vinj_ref rref lref dc 0 ac 1
+iinj_ref 0 lref dc 0 ac 0
+rsref rref aref 1k
+raref aref 0 10k
+caref aref 0 1p
+
+.control
+set num_threads=1
+
+* VOLTAGE INJECTION
+ac dec 100 1e5 1e11
+let vl = v(lo_i)
+let vr = v(lo_fb)
+let vl_ref = v(lref)
+let vr_ref = v(rref)
+
+* CURRENT INJECTION
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+alter @vinj_ref[acmag] = 0
+alter @iinj_ref[acmag] = 1
+ac dec 100 1e5 1e11
+
+* LOOP GAIN
+* Tv = -v(L)/v(R) from the first run, Ti = I_L/I_R from the second with I_R the current from L into R,
+* and T = (Tv Ti - 1)/(Tv + Ti + 2). T is positive at DC for negative feedback.
+let ir = -i(vinj)
+let tv = -ac1.vl/ac1.vr
+let ti = (1 - ir)/ir
+let t = (tv*ti - 1)/(tv + ti + 2)
+let ir_ref = -i(vinj_ref)
+let tv_ref = -ac1.vl_ref/ac1.vr_ref
+let ti_ref = (1 - ir_ref)/ir_ref
+let t_ref = (tv_ref*ti_ref - 1)/(tv_ref + ti_ref + 2)
+
+* Closed form of the reference loop: gm (ZL || (Rs + ZA)) ZA / (Rs + ZA).
+let s = 2*pi*frequency*j(1)
+let zl = 1/(1e-3 + s*0.1e-12)
+let za = 1/(1e-4 + s*1e-12)
+let zr = 1e3 + za
+let t_exact = 20e-3*(zl*zr/(zl + zr))*za/zr
+let reference_error = vecmax(mag(t_ref - t_exact)/mag(t_exact))
+echo "reference_loop_error = $&reference_error"
+
+* PHASE MARGIN
+* Taken at every crossing of |T| = 1 on the 100-point-a-decade grid, the worst one kept.
+let npts = length(frequency)
+let tmag = mag(t)
+let tph = cph(t)*180/pi
+let above = tmag gt 1
+let crossing = above[0,npts-2] ne above[1,npts-1]
+let pm_each = crossing*(180 + tph[1,npts-1]) + (1 - crossing)*1e6
+let pm = vecmin(pm_each)
+let tmag_ref = mag(t_ref)
+let tph_ref = cph(t_ref)*180/pi
+let above_ref = tmag_ref gt 1
+let crossing_ref = above_ref[0,npts-2] ne above_ref[1,npts-1]
+let pm_ref = vecmin(crossing_ref*(180 + tph_ref[1,npts-1]) + (1 - crossing_ref)*1e6)
+let pm_exact = vecmin(crossing_ref*(180 + cph(t_exact[1,npts-1])*180/pi) + (1 - crossing_ref)*1e6)
+let reference_pm_error = pm_ref - pm_exact
+echo "reference_pm_error_deg = $&reference_pm_error"
+
+let dc_gain = tmag[0]
+let corner3db = dc_gain/sqrt(2)
+meas ac unity when tmag=1 fall=1
+meas ac pole when tmag=corner3db fall=1
+let unity_mhz = unity/1e6
+let tau_loop_ns = 1e9/(2*pi*pole)
+echo "dc_loop_gain = $&dc_gain"
+echo "unity_gain_mhz = $&unity_mhz"
+echo "tau_loop_ns = $&tau_loop_ns"
+if pm > 1e5
+  echo "ERROR: the loop gain never crosses unity, no phase margin"
+else
+  echo "phase_margin_deg = $&pm"
+end
+
+* FEEDBACK NODE TIME CONSTANT
+* With lo_i held, v(in)/v(lo_fb) = 1/(1 + s Rf Cin), so Rf Cin is read at 10 MHz.
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+alter chold = 1e-6
+ac lin 1 1e7 1e7
+let ratio = v(lo_fb)/v(xlo_in.in) - 1
+let tau_fb_ns = 1e9*imag(ratio)/(2*pi*1e7)
+echo "tau_fb_ns = $&tau_fb_ns"
+.endc
+.end

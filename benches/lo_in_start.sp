@@ -1,0 +1,93 @@
+LO input stage start-up from a supply ramp, LO at +3 dBm, loaded by the chain
+.param flo=5.8e9
+
+* SUPPLY RAMP
+* Supply and enable rise together over 5 ns from zero, the LO is already running.
+vsup vdd 0 pwl(0 0 5n {vdd})
+ven en 0 pwl(0 0 5n {vdd})
+
+* ENABLE
+xmenb_n enb en 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmenb_p enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmena_n ena enb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmena_p ena enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* LO SOURCE
+vlo lo_src 0 dc 0 sin(0 0.8934 {flo})
+rlo lo_src lo 50
+
+* LO PATH
+xlo_in lo lo_i lo_i enb vdd 0 cutring_lo_in
+xchain lo_i ena lo_x vdd 0 cutring_lo_chain
+
+* DRIVER LOADS
+vcm cm 0 {vdd/2}
+vbn bn 0 {min(vdd/2+0.45, vdd-0.05)}
+vbp bp 0 {max(vdd/2-0.45, 0.05)}
+xdrvn_n dn lo_x 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+xdrvn_p dn lo_x vdd vdd sg13_lv_pmos w=25u l=0.13u ng=5
+xccn gn dn cap_cmim w=19u l=19u
+xgn1 cm gn cm 0 sg13_lv_nmos w=46u l=0.13u ng=8
+xgn2 cm gn cm 0 sg13_lv_nmos w=46u l=0.13u ng=8
+xrbn gn bn 0 rppd w=1u l=3.8u b=0
+xdrvp_n dp lo_x 0 0 sg13_lv_nmos w=23u l=0.13u ng=4
+xdrvp_p dp lo_x vdd vdd sg13_lv_pmos w=58u l=0.13u ng=10
+xccp gp dp cap_cmim w=28u l=28u
+xgp1 cm gp cm vdd sg13_lv_pmos w=112u l=0.13u ng=20
+xgp2 cm gp cm vdd sg13_lv_pmos w=112u l=0.13u ng=20
+xrbp gp bp 0 rppd w=1u l=3.8u b=0
+
+.save v(lo_i) v(lo_x)
+
+.control
+set num_threads=1
+
+* TRANSIENT
+* The output grid holds exactly 32 points per LO period, so a 32-point window is one period.
+let period = 1/5.8e9
+let grid = period/32
+tran $&grid 200n 0 2p uic
+linearize v(lo_i) v(lo_x)
+
+* START-UP TIME
+* Mean and RMS swing of a node are taken over a sliding window of one LO period. The settled values are
+* their averages over the last 20 ns. t_start is the end of the last window whose mean is more than 25 mV
+* from its settled value or whose swing is more than 5 % from its settled value, counted from the start
+* of the supply ramp.
+let nwin = 32
+let npts = length(time)
+let index = vector(npts) + 1
+let tend = time[nwin,npts-1]
+let settled = tend gt 180e-9
+let first = 1
+foreach node lo_i lo_x
+  let w = v($node)
+  let c1 = avg(w)*index
+  let c2 = avg(w*w)*index
+  let wmean = (c1[nwin,npts-1] - c1[0,npts-1-nwin])/nwin
+  let wsq = (c2[nwin,npts-1] - c2[0,npts-1-nwin])/nwin
+  let wrms = sqrt(abs(wsq - wmean*wmean))
+  let mean_final = mean(wmean*settled)/mean(settled)
+  let rms_final = mean(wrms*settled)/mean(settled)
+  let outside = (abs(wmean - mean_final) gt 0.025) + (abs(wrms - rms_final) gt 0.05*rms_final)
+  let last = vecmax((outside gt 0)*tend)*1e9
+  let swing = 2*sqrt(2)*rms_final
+  echo "{$node}_mean_v = $&mean_final"
+  echo "{$node}_swing_v = $&swing"
+  if first > 0
+    if rms_final < 0.1
+      echo "ERROR: lo_i is not swinging at the end of the run"
+    else
+      echo "t_start_ns = $&last"
+    end
+  else
+    if rms_final < 0.1
+      echo "note: $node is not swinging at the end of the run"
+    else
+      echo "t_settle_{$node}_ns = $&last"
+    end
+  end
+  let first = 0
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+cutring mixer bench, steady state from the operating point
+.include $ROOT/cells/cutring.sp
+.param fbb=150e6 flo=5.8e9 pin_dbm=-15 lo_dbm=3 tsettle=10n
+.param en_in0=0 en_in1=0 ten=1n
+.include $ROOT/benches/fixture.sp
+
+* BASEBAND FROM A FLOATING 100 OHM SOURCE
+vbb bb_s1 bb_s2 sin(0 {sqrt(8*100*1e-3*10**(pin_dbm/10))} {fbb})
+rbb1 bb_s1 bbp 50
+rbb2 bb_s2 bbn 50
+
+.tran 1p {tsettle+40n} {tsettle}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(outp) v(outn) v(bbp) v(bbn) v(bb_s1) v(xdut.xcore.bgp) v(xdut.xcore.bgn) v(rfp) v(rfn) i(vdd_rf) i(vdd_lo) i(vdd_lo_in) i(vdd_bias)
+run
+let out = v(outp) - v(outn)
+let bbin = v(bbp) - v(bbn)
+let ibb = (v(bb_s1) - v(bbp)) / 50
+let gcm = (v(xdut.xcore.bgp) + v(xdut.xcore.bgn)) / 2
+let gdiff = v(xdut.xcore.bgp) - v(xdut.xcore.bgn)
+let dcm = (v(rfp) + v(rfn)) / 2
+let i_rf = -i(vdd_rf)
+let i_lo = -i(vdd_lo)
+let i_lo_in = -i(vdd_lo_in)
+let i_bias = -i(vdd_bias)
+linearize out bbin ibb gcm gdiff dcm i_rf i_lo i_lo_in i_bias
+wrdata mixer.txt out bbin ibb gcm gdiff dcm i_rf i_lo i_lo_in i_bias
+.endc
+.end

@@ -1,0 +1,241 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import tones
+
+SETTLE_S = 10e-9
+WINDOW_S = 20e-9
+SETTLED_DB = 0.05               # largest gain change between the two windows
+COMPRESSION_DB = 1.0
+WAKE_WINDOW_S = 20e-9
+WAKE_STEP_S = 1e-9
+WAKE_WITHIN_DB = 1.0
+WAKE_LAST_DB = 0.1              # last burst window against the steady-state reference
+
+
+class MeasurementError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    baseband_hz: float = 150e6
+    lo_hz: float = 5.8e9
+    available_dbm: float = -15.0   # from the 100 ohm differential source
+    load_ohm: float = 100.0        # differential RF load
+
+    @property
+    def usb_hz(self):
+        return self.lo_hz + self.baseband_hz
+
+    @property
+    def lsb_hz(self):
+        return self.lo_hz - self.baseband_hz
+
+
+# LEVELS AND GAIN
+
+def output_dbm(amplitude, load_ohm=100.0):
+    """Power of a peak amplitude in the load, -inf for no tone at all."""
+    power = abs(amplitude) ** 2 / (2.0 * load_ohm)
+    if power == 0:
+        return -math.inf
+    return 10.0 * math.log10(power / 1e-3)
+
+
+def gain_db(usb_amplitude, available_dbm, load_ohm=100.0):
+    return output_dbm(usb_amplitude, load_ohm) - available_dbm
+
+
+def window_gain_db(window, stimulus, output="out"):
+    return gain_db(window.tone(output, stimulus.usb_hz), stimulus.available_dbm, stimulus.load_ohm)
+
+
+def _relative_db(tone, reference):
+    if abs(reference) == 0:
+        raise MeasurementError("no USB tone to refer to")
+    if abs(tone) == 0:
+        return -math.inf
+    return 20.0 * math.log10(abs(tone) / abs(reference))
+
+
+def lo_ft_dbc(lo_amplitude, usb_amplitude):
+    return _relative_db(lo_amplitude, usb_amplitude)
+
+
+def lsb_dbc(lsb_amplitude, usb_amplitude):
+    return _relative_db(lsb_amplitude, usb_amplitude)
+
+
+def two_windows(record, settle=SETTLE_S):
+    """Windows [settle, settle + 20 ns) and [settle + 20 ns, settle + 40 ns), and both together."""
+    return (record.window(settle, WINDOW_S),
+            record.window(settle + WINDOW_S, WINDOW_S),
+            record.window(settle, 2 * WINDOW_S))
+
+
+def settled(first_db, second_db, limit_db=SETTLED_DB, what="gain"):
+    """Second window's value, once it is within limit_db of the first."""
+    if not (math.isfinite(first_db) and math.isfinite(second_db)):
+        raise MeasurementError(f"{what} is not finite ({first_db}, {second_db} dB)")
+    change = second_db - first_db
+    if abs(change) > limit_db:
+        raise MeasurementError(
+            f"{what} moved by {change:+.4f} dB from the first window to the second,"
+            f" more than {limit_db} dB, so the circuit has not settled")
+    return second_db
+
+
+# SUPPLY AND PORT
+
+def branch_power_mw(current, vdd):
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"supply of {vdd} V is not a positive voltage")
+    return vdd * float(np.mean(current)) * 1e3
+
+
+def input_resistance_ohm(voltage_tone, current_tone):
+    if abs(current_tone) == 0:
+        raise MeasurementError("no input current at the baseband tone")
+    return (voltage_tone / current_tone).real
+
+
+# COMPRESSION
+
+@dataclass(frozen=True)
+class Compression:
+    op1db_dbm: float
+    gain_ss_db: float
+    bound: bool       # no level compressed, so op1db_dbm is the highest output reached
+
+
+def op1db_dbm(levels, compression_db=COMPRESSION_DB):
+    """Output 1 dB compression point from (available input dBm, output dBm) pairs in any order."""
+    levels = sorted((float(power_in), float(power_out)) for power_in, power_out in levels)
+    if len(levels) < 2:
+        raise MeasurementError("compression needs two levels or more")
+    if not all(math.isfinite(power_in) and math.isfinite(power_out) for power_in, power_out in levels):
+        raise MeasurementError("a compression level is not finite")
+    inputs = [power_in for power_in, _ in levels]
+    if len(set(inputs)) != len(inputs):
+        raise MeasurementError("two compression levels share one input power")
+
+    gain_ss = levels[0][1] - levels[0][0]
+    loss = [gain_ss - (power_out - power_in) for power_in, power_out in levels]
+    for index in range(1, len(levels)):
+        if loss[index] >= compression_db:
+            low, high = levels[index - 1][0], levels[index][0]
+            fraction = (compression_db - loss[index - 1]) / (loss[index] - loss[index - 1])
+            input_dbm = low + fraction * (high - low)
+            return Compression(input_dbm + gain_ss - compression_db, gain_ss, False)
+
+    return Compression(max(power_out for _, power_out in levels), gain_ss, True)
+
+
+# WAKE-UP
+
+def rising_crossing(time, values, level):
+    values = np.asarray(values, dtype=float)
+    above = values >= level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        raise MeasurementError(f"enable never rises through {level:.4g} V")
+    index = int(rises[0])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def t_wake_ns(record, stimulus, vdd, reference_db, output="out", enable="en"):
+    """Time from enable at VDD/2 to the end of the first window that starts the run of settled windows."""
+    crossing = rising_crossing(record.time, record[enable], vdd / 2)
+    count = math.floor((record.end - crossing - WAKE_WINDOW_S) / WAKE_STEP_S + 1e-6) + 1
+    if count < 1:
+        raise MeasurementError("the record ends less than one window after enable")
+
+    starts = crossing + WAKE_STEP_S * np.arange(count)
+    gains = np.array([window_gain_db(record.window(start, WAKE_WINDOW_S), stimulus, output) for start in starts])
+
+    last_error = gains[-1] - reference_db
+    if not abs(last_error) <= WAKE_LAST_DB:
+        raise MeasurementError(
+            f"last window's gain is {last_error:+.3f} dB from the settled reference,"
+            f" more than {WAKE_LAST_DB} dB, so the run did not settle")
+
+    outside = np.flatnonzero(~(np.abs(gains - reference_db) <= WAKE_WITHIN_DB))
+    first = int(outside[-1]) + 1 if outside.size else 0
+    return (starts[first] + WAKE_WINDOW_S - crossing) * 1e9
+
+
+# COMMAND LINE
+
+def argument_parser(description, available=True):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", help="run folder holding the waveforms (default: $SIGNOFF_DIR)")
+    parser.add_argument("--bb-hz", type=float, default=150e6, help="baseband tone (default 150e6)")
+    parser.add_argument("--lo-hz", type=float, default=5.8e9, help="LO frequency (default 5.8e9)")
+    if available:
+        parser.add_argument("--bb-dbm", type=float, default=-15.0,
+                            help="baseband power available from the 100 ohm source (default -15)")
+    parser.add_argument("--load-ohm", type=float, default=100.0, help="differential RF load (default 100)")
+    parser.add_argument("--settle-ns", type=float, default=10.0,
+                        help="start of the first of the two 20 ns windows (default 10)")
+    return parser
+
+
+def add_vdd(parser):
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+
+
+def stimulus(args):
+    return Stimulus(args.bb_hz, args.lo_hz, getattr(args, "bb_dbm", Stimulus.available_dbm), args.load_ohm)
+
+
+def run_folder(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no run folder: set SIGNOFF_DIR or give --dir")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"run folder {folder} does not exist")
+    return folder
+
+
+def supply(args):
+    if args.vdd is not None:
+        return args.vdd
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasurementError("no supply: set SIGNOFF_VDD or give --vdd")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD={text!r} is not a number") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"SIGNOFF_VDD={text!r} is not a positive voltage")
+    return vdd
+
+
+def report(figures):
+    """Print every figure, or none when any of them is not a number."""
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasurementError(f"no finite value for {' '.join(bad)}")
+    for name, value in figures.items():
+        if isinstance(value, (bool, int)):
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {value:.4f}")
+
+
+def run(measure):
+    try:
+        measure()
+    except (tones.WaveformError, MeasurementError) as error:
+        print(f"{Path(sys.argv[0]).name}: error: {error}", file=sys.stderr)
+        sys.exit(1)

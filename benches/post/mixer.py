@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+import os
+
+# One core a worker, since numpy's BLAS would otherwise start a thread on every core.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import figures  # noqa: E402
+import tones  # noqa: E402
+
+BRANCHES = ("i_rf", "i_lo", "i_lo_in", "i_bias")
+
+
+def measure():
+    parser = figures.argument_parser("Gain, feedthrough, power and port figures of the mixer bench.")
+    figures.add_vdd(parser)
+    args = parser.parse_args()
+    stimulus = figures.stimulus(args)
+    folder = figures.run_folder(args)
+    vdd = figures.supply(args)
+
+    record = tones.read_wrdata(folder / "mixer.txt")
+    record.require("out", "bbin", "ibb", "gcm", "gdiff", "dcm", *BRANCHES)
+    first, second, both = figures.two_windows(record, args.settle_ns * 1e-9)
+
+    # GAIN AND SIDEBANDS
+    gain_w1 = figures.window_gain_db(first, stimulus)
+    gain = figures.settled(gain_w1, figures.window_gain_db(second, stimulus))
+    lsb, lo, usb = second.tones("out", [stimulus.lsb_hz, stimulus.lo_hz, stimulus.usb_hz])
+
+    # SUPPLY
+    power = {name: figures.branch_power_mw(both[name], vdd) for name in BRANCHES}
+
+    # BASEBAND PORT AND LO AT THE PAIR
+    rin = figures.input_resistance_ohm(second.tone("bbin", stimulus.baseband_hz),
+                                       second.tone("ibb", stimulus.baseband_hz))
+    gate_cm = second.tone("gcm", stimulus.lo_hz)
+    gate_diff = second.tone("gdiff", stimulus.lo_hz)
+    drain_cm = second.tone("dcm", stimulus.lo_hz)
+    if abs(gate_cm) == 0:
+        raise figures.MeasurementError("no LO common mode at the pair's gates")
+
+    figures.report({
+        "gain_db": gain,
+        "gain_w1_db": gain_w1,
+        "lo_ft_dbc": figures.lo_ft_dbc(lo, usb),
+        "lsb_dbc": figures.lsb_dbc(lsb, usb),
+        "power_mw": sum(power.values()),
+        "power_rf_mw": power["i_rf"],
+        "power_lo_mw": power["i_lo"],
+        "power_lo_in_mw": power["i_lo_in"],
+        "power_bias_mw": power["i_bias"],
+        "rin_bb_ohm": rin,
+        "lo_cm_gate_mv": abs(gate_cm) * 1e3,
+        "lo_diff_gate_mv": abs(gate_diff) * 1e3,
+        "cm_gain_pair": abs(drain_cm) / abs(gate_cm),
+    })
+
+
+if __name__ == "__main__":
+    figures.run(measure)

@@ -1,0 +1,48 @@
+.subckt cutring_core lo_x vbn vbp vbuf vtail bbp bbn rfp rfn vddlo vdd vss
+* LO DRIVERS
+* Both drivers take lo_x, so the nMOS and pMOS gates move in the same phase.
+* Each is sized for the same time constant into its coupled load.
+xdrvn_p drv_n lo_x vddlo vddlo sg13_lv_pmos w=25u l=0.13u ng=10 ; 2.5x the nMOS for equal edges
+xdrvn_n drv_n lo_x vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; about 0.11 pF through Ccn in 15 ps
+xdrvp_p drv_p lo_x vddlo vddlo sg13_lv_pmos w=58u l=0.13u ng=20 ; 2.5x the nMOS for equal edges
+xdrvp_n drv_p lo_x vss vss sg13_lv_nmos w=23u l=0.13u ng=8 ; load 2.3x that of drv_n
+
+* GATE COUPLING
+* Bottom plates face the drivers. Ccn and Ccp are about four times their gate load, so k is 0.8.
+xccn gn drv_n cap_cmim w=19u l=19u ; 0.54 pF against 0.13 pF of nMOS gates
+xccp gp drv_p cap_cmim w=29u l=29u ; 1.26 pF against 0.30 pF of pMOS gates
+xrbn vbn gn vss rppd w=0.5u l=1.6u ; 1 kohm, 0.7 ns with the gate network
+xrbp vbp gp vss rppd w=0.5u l=1.6u ; 1 kohm, 1.6 ns with the gate network
+
+* SWITCH QUAD
+* Mn1 bbp-mxp and Mn2 bbn-mxn pass straight, Mp1 bbp-mxn and Mp2 bbn-mxp pass crossed.
+* The pMOS is 2.5 times wider so both phases have about the same on-resistance.
+xmn1 mxp gn bbp vss sg13_lv_nmos w=24u l=0.13u ng=12 ; Ron near 100 ohm at 0.45 V overdrive
+xmn2 mxn gn bbn vss sg13_lv_nmos w=24u l=0.13u ng=12 ; matched to Mn1
+xmp1 mxn gp bbp vdd sg13_lv_pmos w=60u l=0.13u ng=30 ; Ron matched to Mn1
+xmp2 mxp gp bbn vdd sg13_lv_pmos w=60u l=0.13u ng=30 ; matched to Mp1
+
+* RF COUPLING
+* Crf is about eight times the pair's input capacitance. Bottom plates face the mixer nodes.
+xcrfp bgp mxp cap_cmim w=30u l=30u ; 1.35 pF, 8x the pair's 0.17 pF input
+xcrfn bgn mxn cap_cmim w=30u l=30u ; matched to xcrfp
+xrgp vbuf bgp vss rppd w=0.5u l=4u ; 2.2 kohm, corner 50 MHz with Crf, far below the USB
+xrgn vbuf bgn vss rppd w=0.5u l=4u ; matched to xrgp
+
+* BUFFER PAIR
+* rfp is taken from the device on mxn so that rfp - rfn follows mxp - mxn.
+xm1 rfn bgp tail vss sg13_lv_nmos w=96u l=0.13u ng=24 ; gm about 30 mS at 3.5 mA
+xm2 rfp bgn tail vss sg13_lv_nmos w=96u l=0.13u ng=24 ; matched to xm1
+xtail tail vtail vss vss sg13_lv_nmos w=280u l=0.26u ng=70 ; 7 mA from the iref mirror, drain cap under 0.45 pF
+xrlp vdd rfp vss rppd w=10u l=4.6u ; 125 ohm, rfp at 0.55 V or more at slow_cold
+xrln vdd rfn vss rppd w=10u l=4.6u ; matched to xrlp
+
+* WIRE ESTIMATES
+* Plain capacitors, dropped when the core is drawn and extracted.
+cwire_gn gn vss 15f ; wire estimate, nMOS gate net
+cwire_gp gp vss 20f ; wire estimate, pMOS gate net
+cwire_mxp mxp vss 15f ; wire estimate, mixer node
+cwire_mxn mxn vss 15f ; wire estimate, mixer node
+cwire_rfp rfp vss 20f ; wire estimate, output to pad side
+cwire_rfn rfn vss 20f ; wire estimate, output to pad side
+.ends cutring_core

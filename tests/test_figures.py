@@ -1,0 +1,275 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import figures  # noqa: E402
+import tones  # noqa: E402
+
+STEP = 1e-12
+STIMULUS = figures.Stimulus()
+USB_AMPLITUDE = 0.04          # 40 mV peak across 100 ohm is -20.97 dBm
+REFERENCE_DB = 10 * math.log10(USB_AMPLITUDE ** 2 / 200 / 1e-3) + 15
+
+
+# LEVELS AND GAIN
+
+def test_stimulus_sidebands():
+    assert STIMULUS.usb_hz == pytest.approx(5.95e9)
+    assert STIMULUS.lsb_hz == pytest.approx(5.65e9)
+
+
+def test_output_power_of_a_peak_amplitude():
+    assert figures.output_dbm(1.0, 100.0) == pytest.approx(10 * math.log10(5.0), abs=1e-12)
+    assert figures.output_dbm(1.0, 50.0) == pytest.approx(10 * math.log10(10.0), abs=1e-12)
+    assert figures.output_dbm(0.0) == -math.inf
+
+
+def test_gain_from_usb_amplitude():
+    # -25 dBm into 100 ohm is 3.162 uW, a peak of 25.15 mV
+    amplitude = math.sqrt(2 * 100 * 10 ** (-2.5) * 1e-3)
+    assert figures.gain_db(amplitude, -15.0) == pytest.approx(-10.0, abs=1e-9)
+    assert figures.gain_db(2 * amplitude, -15.0) == pytest.approx(-10.0 + 20 * math.log10(2), abs=1e-9)
+    assert figures.gain_db(amplitude * 1j, -9.0) == pytest.approx(-16.0, abs=1e-9)
+
+
+def test_relative_levels_keep_their_sign():
+    assert figures.lo_ft_dbc(0.004, 0.04) == pytest.approx(-20.0, abs=1e-12)
+    assert figures.lo_ft_dbc(0.04, 0.004) == pytest.approx(20.0, abs=1e-12)
+    assert figures.lsb_dbc(0.001j, 0.1) == pytest.approx(-40.0, abs=1e-12)
+
+
+def test_relative_level_without_usb_is_refused():
+    with pytest.raises(figures.MeasurementError, match="no USB"):
+        figures.lo_ft_dbc(0.01, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(-7.00, -6.96), (-6.96, -7.00)])
+def test_close_windows_give_second(first, second):
+    assert figures.settled(first, second) == second
+
+
+@pytest.mark.parametrize("first, second", [(-7.00, -6.94), (-6.94, -7.00)])
+def test_moving_windows_are_refused(first, second):
+    with pytest.raises(figures.MeasurementError, match="not settled"):
+        figures.settled(first, second)
+
+
+def test_windows_without_tone_are_refused():
+    with pytest.raises(figures.MeasurementError, match="not finite"):
+        figures.settled(-math.inf, -math.inf)
+
+
+# SUPPLY AND PORT
+
+def test_branch_power_is_mean_current_times_supply():
+    time = STEP * np.arange(20000)
+    current = 5e-3 + 3e-3 * np.cos(2 * np.pi * 5.8e9 * time)
+    assert figures.branch_power_mw(current, 1.2) == pytest.approx(6.0, abs=1e-9)
+    assert figures.branch_power_mw(current, 1.08) == pytest.approx(5.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.2, math.nan])
+def test_branch_power_without_supply_is_refused(vdd):
+    with pytest.raises(figures.MeasurementError, match="supply"):
+        figures.branch_power_mw(np.ones(10), vdd)
+
+
+def test_input_resistance_is_real_part():
+    impedance = 80.0 + 30.0j
+    current = 0.4e-3 * np.exp(0.7j)
+    assert figures.input_resistance_ohm(impedance * current, current) == pytest.approx(80.0, abs=1e-9)
+    assert figures.input_resistance_ohm(impedance * current, -current) == pytest.approx(-80.0, abs=1e-9)
+    with pytest.raises(figures.MeasurementError, match="no input current"):
+        figures.input_resistance_ohm(0.01, 0.0)
+
+
+# COMPRESSION
+
+def levels_from(gain, losses, inputs):
+    return [(level, level + gain - loss) for level, loss in zip(inputs, losses)]
+
+
+INPUTS = [-30.0, -25.0, -20.0, -15.0, -10.0]
+
+
+def test_op1db_interpolates_in_input_power():
+    # loss crosses 1 dB half way from -20 to -15 dBm, so -17.5 dBm in and -24.5 dBm out
+    levels = levels_from(-6.0, [0.0, 0.2, 0.6, 1.4, 3.0], INPUTS)
+    result = figures.op1db_dbm(levels)
+    assert result.op1db_dbm == pytest.approx(-24.5, abs=1e-9)
+    assert result.gain_ss_db == pytest.approx(-6.0, abs=1e-9)
+    assert not result.bound
+
+
+def test_op1db_takes_levels_in_any_order():
+    levels = levels_from(-6.0, [0.0, 0.2, 0.6, 1.4, 3.0], INPUTS)
+    shuffled = [levels[index] for index in (3, 0, 4, 2, 1)]
+    assert figures.op1db_dbm(shuffled) == figures.op1db_dbm(levels)
+    assert figures.op1db_dbm(shuffled[::-1]).op1db_dbm == pytest.approx(-24.5, abs=1e-9)
+
+
+def test_op1db_after_expansion():
+    # gain rises by 0.5 dB before it falls, and loss goes from -0.3 to 1.5 between -20 and -15 dBm
+    levels = levels_from(-6.0, [0.0, -0.5, -0.3, 1.5, 3.0], INPUTS)
+    input_dbm = -20.0 + 5.0 * 1.3 / 1.8
+    result = figures.op1db_dbm(levels[::-1])
+    assert result.op1db_dbm == pytest.approx(input_dbm - 6.0 - 1.0, abs=1e-9)
+    assert result.gain_ss_db == pytest.approx(-6.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("losses, input_dbm", [
+    ([0.0, 1.2, 0.8, 2.0, 3.0], -30.0 + 5.0 / 1.2),     # first crossing is the early one
+    ([0.0, 0.2, 0.8, 2.0, 1.2], -20.0 + 5.0 * 0.2 / 1.2),
+])
+def test_op1db_takes_first_compressed_level(losses, input_dbm):
+    result = figures.op1db_dbm(levels_from(-6.0, losses, INPUTS))
+    assert result.op1db_dbm == pytest.approx(input_dbm - 7.0, abs=1e-9)
+
+
+def test_op1db_at_exactly_one_db():
+    result = figures.op1db_dbm(levels_from(-4.0, [0.0, 0.3, 1.0, 2.0, 3.0], INPUTS))
+    assert result.op1db_dbm == pytest.approx(-20.0 - 5.0, abs=1e-9)
+    top = figures.op1db_dbm(levels_from(-4.0, [0.0, 0.3, 1.0], INPUTS[:3]))
+    assert not top.bound
+    assert top.op1db_dbm == pytest.approx(-20.0 - 5.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 0, 1)])
+def test_op1db_without_compression_is_a_flagged_bound(order):
+    # the top level has lost 1.4 dB against the one 0.5 dB below, so the highest output is not the last
+    levels = levels_from(-6.0, [0.0, 0.2, -0.5, 0.9], [-30.0, -25.0, -20.0, -19.5])
+    result = figures.op1db_dbm([levels[index] for index in order])
+    assert result.bound
+    assert result.op1db_dbm == pytest.approx(-20.0 - 6.0 + 0.5, abs=1e-9)
+    assert result.gain_ss_db == pytest.approx(-6.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, message", [
+    ([(-20.0, -26.0)], "two levels"),
+    ([(-20.0, -26.0), (-20.0, -27.0)], "share one input"),
+    ([(-20.0, -26.0), (-15.0, -math.inf)], "not finite"),
+])
+def test_op1db_bad_levels_are_refused(levels, message):
+    with pytest.raises(figures.MeasurementError, match=message):
+        figures.op1db_dbm(levels)
+
+
+# WAKE-UP
+
+def enable_ramp(time, vdd, at, rise=100e-12):
+    return vdd * np.clip((time - at + rise / 2) / rise, 0.0, 1.0)
+
+
+def burst_record(envelope, span=200e-9, vdd=1.2, enable_at=20.0003e-9, enable=None):
+    time = STEP * np.arange(round(span / STEP) + 1)
+    en = enable_ramp(time, vdd, enable_at) if enable is None else enable(time)
+    out = USB_AMPLITUDE * envelope(time) * np.cos(2 * np.pi * STIMULUS.usb_hz * time + 0.3)
+    return tones.Record({"time": time, "out": out, "en": en})
+
+
+def test_rising_crossing_is_interpolated_at_half_supply():
+    time = STEP * np.arange(40001)
+    en = 1.2 * np.clip((time - 20e-9) / 10e-9, 0.0, 1.0)
+    assert figures.rising_crossing(time, en, 0.6) == pytest.approx(25e-9, abs=1e-18)
+    assert figures.rising_crossing(time, en, 0.5) == pytest.approx(20e-9 + 10e-9 * 0.5 / 1.2, abs=1e-18)
+
+
+def test_rising_crossing_skips_a_falling_edge():
+    time = STEP * np.arange(40001)
+    en = 1.2 - enable_ramp(time, 1.2, 10e-9) + enable_ramp(time, 1.2, 25e-9)
+    assert figures.rising_crossing(time, en, 0.6) == pytest.approx(25e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.2, 0.5])
+def test_enable_that_never_rises_is_refused(level):
+    record = burst_record(lambda time: np.ones_like(time), span=80e-9,
+                          enable=lambda time: np.full_like(time, level))
+    with pytest.raises(figures.MeasurementError, match="never rises"):
+        figures.t_wake_ns(record, STIMULUS, 1.2, REFERENCE_DB)
+
+
+def test_fast_wake():
+    # windows start at 20.0003 + k ns; the one from 79 ns is 8.4 % dead (-0.76 dB), the one before 13.4 %
+    record = burst_record(lambda time: (time >= 80.68e-9).astype(float))
+    assert figures.t_wake_ns(record, STIMULUS, 1.2, REFERENCE_DB) == pytest.approx(79.0, abs=1e-6)
+
+
+def test_wake_waits_out_a_later_dip():
+    # gain is settled from about 40 ns, but a 5 ns gap at 150 ns pulls windows before 152.8 ns out
+    def envelope(time):
+        return ((time >= 40e-9) & ~((time >= 150e-9) & (time < 155e-9))).astype(float)
+
+    assert figures.t_wake_ns(burst_record(envelope), STIMULUS, 1.2, REFERENCE_DB) == pytest.approx(153.0, abs=1e-6)
+
+
+def test_wake_waits_out_an_overshoot():
+    # 3.5 dB high until 100.38 ns, so windows from before 95.5 ns read more than 1 dB high
+    def envelope(time):
+        return np.where(time < 40e-9, 0.0, np.where(time < 100.38e-9, 1.5, 1.0))
+
+    assert figures.t_wake_ns(burst_record(envelope), STIMULUS, 1.2, REFERENCE_DB) == pytest.approx(96.0, abs=1e-6)
+
+
+def test_wake_is_measured_from_half_supply_crossing():
+    # a 10 ns ramp to 1.2 V crosses 0.5 V at 24.17 ns, so windows start at 24.17 + k ns
+    record = burst_record(lambda time: (time >= 80.68e-9).astype(float),
+                          enable=lambda time: 1.2 * np.clip((time - 20e-9) / 10e-9, 0.0, 1.0))
+    assert figures.t_wake_ns(record, STIMULUS, 1.0, REFERENCE_DB) == pytest.approx(75.0, abs=1e-6)
+    assert figures.t_wake_ns(record, STIMULUS, 1.2, REFERENCE_DB) == pytest.approx(74.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_db", [0.08, -0.08])
+def test_small_residual_at_the_end_passes(offset_db):
+    scale = 10 ** (offset_db / 20)
+    record = burst_record(lambda time: scale * (time >= 80.68e-9))
+    assert figures.t_wake_ns(record, STIMULUS, 1.2, REFERENCE_DB) == pytest.approx(79.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_db", [0.15, -0.15])
+def test_end_away_from_reference_is_refused(offset_db):
+    scale = 10 ** (offset_db / 20)
+    record = burst_record(lambda time: scale * (time >= 80.68e-9))
+    with pytest.raises(figures.MeasurementError, match="did not settle"):
+        figures.t_wake_ns(record, STIMULUS, 1.2, REFERENCE_DB)
+
+
+def test_slow_tail_is_refused():
+    # within 1 dB from about 42 ns, but still 0.33 dB low in the last window
+    def envelope(time):
+        return np.where(time < 40e-9, 0.0, 1.0 - 0.1 * np.exp(-(time - 40e-9) / 150e-9))
+
+    with pytest.raises(figures.MeasurementError, match="did not settle"):
+        figures.t_wake_ns(burst_record(envelope), STIMULUS, 1.2, REFERENCE_DB)
+
+
+def test_record_ending_before_one_window_is_refused():
+    record = burst_record(lambda time: np.ones_like(time), span=35e-9)
+    with pytest.raises(figures.MeasurementError, match="less than one window"):
+        figures.t_wake_ns(record, STIMULUS, 1.2, REFERENCE_DB)
+
+
+def test_wake_with_usb_on_the_lower_sideband_is_refused():
+    time = STEP * np.arange(200001)
+    out = USB_AMPLITUDE * np.cos(2 * np.pi * STIMULUS.lsb_hz * time)
+    record = tones.Record({"time": time, "out": out, "en": enable_ramp(time, 1.2, 20e-9)})
+    with pytest.raises(figures.MeasurementError, match="did not settle"):
+        figures.t_wake_ns(record, STIMULUS, 1.2, REFERENCE_DB)
+
+
+# OUTPUT
+
+def test_report_prints_name_and_number(capsys):
+    figures.report({"gain_db": -7.123456, "op1db_bound": 1, "lo_ft_dbc": -41.0})
+    assert capsys.readouterr().out == "gain_db = -7.1235\nop1db_bound = 1\nlo_ft_dbc = -41.0000\n"
+
+
+def test_report_refuses_non_finite_and_prints_nothing(capsys):
+    with pytest.raises(figures.MeasurementError, match="gain_db"):
+        figures.report({"lo_ft_dbc": -41.0, "gain_db": -math.inf})
+    assert capsys.readouterr().out == ""

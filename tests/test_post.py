@@ -1,0 +1,480 @@
+import math
+import os
+import re
+import runpy
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "post"
+STEP = 1e-12
+TWO_PI = 2 * np.pi
+USB, LSB, LO, BB = 5.95e9, 5.65e9, 5.8e9, 150e6
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(stream, data, fmt="% .8e", delimiter=" ")
+
+
+def run(script, folder, *options, vdd="1.2"):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, str(POST / script), *options], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.fixture
+def post(monkeypatch, capsys):
+    """Runs a script as __main__ in this process, which saves starting Python and numpy for every case."""
+    def run_here(script, folder, *options, vdd="1.2"):
+        for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+            monkeypatch.delenv(key)
+        if folder is not None:
+            monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        if vdd is not None:
+            monkeypatch.setenv("SIGNOFF_VDD", vdd)
+        monkeypatch.setattr(sys, "argv", [str(POST / script), *options])
+        monkeypatch.chdir(ROOT)
+        try:
+            runpy.run_path(str(POST / script), run_name="__main__")
+            code = 0
+        except SystemExit as stop:
+            code = stop.code if isinstance(stop.code, int) else 1
+        captured = capsys.readouterr()
+        return subprocess.CompletedProcess(sys.argv, code, captured.out, captured.err)
+
+    monkeypatch.syspath_prepend(str(POST))
+    return run_here
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"([a-z0-9_]+) = (-?\d+(?:\.\d+)?)", line)
+        assert match, line
+        values[match[1]] = float(match[2])
+    return values
+
+
+def refused(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert re.search(message, result.stderr), result.stderr
+
+
+def dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / 200 / 1e-3)
+
+
+def gain(amplitude, available=-15.0):
+    return dbm(amplitude) - available
+
+
+def tone(amplitude, frequency, phase, time):
+    return amplitude * np.cos(TWO_PI * frequency * time + phase)
+
+
+def span(start=10e-9, stop=50e-9):
+    return start + STEP * np.arange(round((stop - start) / STEP) + 1)
+
+
+# MIXER
+
+IMPEDANCE = 96.0 + 12.0j
+
+
+def mixer_columns(usb=0.04, usb_second=None, lsb=0.004, lo=0.002, stop=50e-9):
+    time = span(stop=stop)
+    second = time >= 30e-9 - STEP / 2
+    usb_amplitude = np.where(second, usb if usb_second is None else usb_second, usb)
+    bb = 0.075 * np.exp(0.2j)
+    current = bb / IMPEDANCE
+    return {
+        "time": time,
+        "out": 0.01 + tone(usb_amplitude, USB, 0.3, time) + tone(lsb, LSB, -0.7, time) + tone(lo, LO, 1.9, time),
+        "bbin": tone(abs(bb), BB, np.angle(bb), time),
+        "ibb": tone(abs(current), BB, np.angle(current), time),
+        "gcm": 0.6 + tone(0.08, LO, 0.5, time) + tone(0.01, 2 * LO, 0.0, time),
+        "gdiff": tone(0.0015, LO, -0.4, time) + tone(0.04, USB, 0.1, time),
+        "dcm": 0.7 + tone(0.096, LO, 2.5, time) + tone(0.002, USB, 0.0, time),
+        "i_rf": np.where(second, 7.2e-3, 7.0e-3) + tone(1e-3, LO, 0.0, time),
+        "i_lo": 5e-3 + tone(2e-3, 2 * LO, 0.0, time),
+        "i_lo_in": np.full_like(time, 0.8e-3),
+        "i_bias": np.full_like(time, 0.75e-3),
+    }
+
+
+@pytest.fixture(scope="module")
+def mixer_case(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mixer")
+    write_wrdata(folder / "mixer.txt", mixer_columns(usb=0.04, usb_second=0.0401))
+    return folder
+
+
+def test_mixer_figures(mixer_case, post):
+    values = figures_of(post("mixer.py", mixer_case))
+
+    assert set(values) == {"gain_db", "gain_w1_db", "lo_ft_dbc", "lsb_dbc", "power_mw", "power_rf_mw",
+                           "power_lo_mw", "power_lo_in_mw", "power_bias_mw", "rin_bb_ohm", "lo_cm_gate_mv",
+                           "lo_diff_gate_mv", "cm_gain_pair"}
+    assert values["gain_db"] == pytest.approx(gain(0.0401), abs=2e-4)
+    assert values["gain_w1_db"] == pytest.approx(gain(0.04), abs=2e-4)
+    assert values["lo_ft_dbc"] == pytest.approx(20 * math.log10(0.002 / 0.0401), abs=2e-4)
+    assert values["lsb_dbc"] == pytest.approx(20 * math.log10(0.004 / 0.0401), abs=2e-4)
+    assert values["power_rf_mw"] == pytest.approx(1.2 * 7.1, abs=2e-4)
+    assert values["power_lo_mw"] == pytest.approx(6.0, abs=2e-4)
+    assert values["power_lo_in_mw"] == pytest.approx(0.96, abs=2e-4)
+    assert values["power_bias_mw"] == pytest.approx(0.9, abs=2e-4)
+    assert values["power_mw"] == pytest.approx(1.2 * (7.1 + 5.0 + 0.8 + 0.75), abs=3e-4)
+    assert values["rin_bb_ohm"] == pytest.approx(96.0, abs=2e-3)
+    assert values["lo_cm_gate_mv"] == pytest.approx(80.0, abs=2e-4)
+    assert values["lo_diff_gate_mv"] == pytest.approx(1.5, abs=2e-4)
+    assert values["cm_gain_pair"] == pytest.approx(1.2, abs=2e-4)
+
+
+def test_mixer_supply_from_environment_or_option(mixer_case, post):
+    assert figures_of(post("mixer.py", mixer_case, vdd="1.08"))["power_lo_mw"] == pytest.approx(5.4, abs=2e-4)
+    assert figures_of(post("mixer.py", mixer_case, "--vdd", "1.32", vdd="1.08"))["power_lo_mw"] == \
+        pytest.approx(6.6, abs=2e-4)
+    refused(post("mixer.py", mixer_case, vdd=None), "SIGNOFF_VDD")
+    refused(post("mixer.py", mixer_case, vdd="1.2V"), "not a number")
+
+
+def test_mixer_folder_from_option(mixer_case, tmp_path, post):
+    values = figures_of(post("mixer.py", tmp_path, "--dir", str(mixer_case)))
+    assert values["gain_db"] == pytest.approx(gain(0.0401), abs=2e-4)
+    refused(post("mixer.py", None), "SIGNOFF_DIR")
+    refused(post("mixer.py", tmp_path / "absent"), "does not exist")
+
+
+def test_lower_sideband_does_not_read_as_gain(tmp_path, post):
+    write_wrdata(tmp_path / "mixer.txt", mixer_columns(usb=0.0004, lsb=0.04))
+    values = figures_of(post("mixer.py", tmp_path))
+    assert values["gain_db"] == pytest.approx(gain(0.0004), abs=2e-4)
+    assert values["lsb_dbc"] == pytest.approx(40.0, abs=2e-4)
+
+
+def test_lo_reads_as_feedthrough_not_gain(tmp_path, post):
+    write_wrdata(tmp_path / "mixer.txt", mixer_columns(usb=0.004, lo=0.04))
+    values = figures_of(post("mixer.py", tmp_path))
+    assert values["gain_db"] == pytest.approx(gain(0.004), abs=2e-4)
+    assert values["lo_ft_dbc"] == pytest.approx(20.0, abs=2e-4)
+
+
+def test_mixer_options_set_source_and_load(mixer_case, post):
+    values = figures_of(post("mixer.py", mixer_case, "--bb-dbm", "-20", "--load-ohm", "50"))
+    assert values["gain_db"] == pytest.approx(gain(0.0401, -20.0) + 10 * math.log10(2), abs=2e-4)
+
+
+@pytest.mark.parametrize("ratio_db", [0.1, -0.1])
+def test_mixer_unsettled_gain_is_refused(tmp_path, ratio_db, post):
+    write_wrdata(tmp_path / "mixer.txt", mixer_columns(usb=0.04, usb_second=0.04 * 10 ** (ratio_db / 20)))
+    refused(post("mixer.py", tmp_path), "not settled")
+
+
+def test_mixer_missing_file_is_refused(tmp_path, post):
+    refused(post("mixer.py", tmp_path), "mixer.txt: no such file")
+
+
+def test_mixer_short_record_is_refused(tmp_path, post):
+    write_wrdata(tmp_path / "mixer.txt", mixer_columns(stop=45e-9))
+    refused(post("mixer.py", tmp_path), "runs past the record")
+
+
+def test_mixer_record_cut_inside_a_row_is_refused(mixer_case, tmp_path, post):
+    text = (mixer_case / "mixer.txt").read_text()
+    (tmp_path / "mixer.txt").write_text(text[:len(text) - 40])
+    refused(post("mixer.py", tmp_path), "fields, expected 11")
+
+
+def test_mixer_garbled_record_is_refused(mixer_case, tmp_path, post):
+    lines = (mixer_case / "mixer.txt").read_text().splitlines(keepends=True)
+    lines[20000] = lines[20000].replace("e", "x", 3)
+    (tmp_path / "mixer.txt").write_text("".join(lines))
+    refused(post("mixer.py", tmp_path), "line 20001: .* is not a number")
+
+
+def test_mixer_missing_column_is_refused(tmp_path, post):
+    columns = mixer_columns()
+    del columns["i_bias"]
+    write_wrdata(tmp_path / "mixer.txt", columns)
+    refused(post("mixer.py", tmp_path), "no column i_bias")
+
+
+# LO DRIVE
+
+def out_columns(usb, usb_second=None, start=10e-9, stop=50e-9):
+    time = span(start, stop)
+    second = usb if usb_second is None else usb_second
+    amplitude = np.where(time >= start + 20e-9 - STEP / 2, second, usb)
+    return {"time": time, "out": tone(amplitude, USB, -0.2, time) + tone(0.003, LO, 0.4, time)}
+
+
+@pytest.mark.parametrize("high, low", [(0.05, 0.047), (0.047, 0.05)])
+def test_lodrive_delta_is_low_less_high(tmp_path, high, low, post):
+    write_wrdata(tmp_path / "lodrive_hi.txt", out_columns(high))
+    write_wrdata(tmp_path / "lodrive_lo.txt", out_columns(low))
+    values = figures_of(post("lodrive.py", tmp_path))
+    assert values["gain_hi_db"] == pytest.approx(gain(high), abs=2e-4)
+    assert values["gain_lo_db"] == pytest.approx(gain(low), abs=2e-4)
+    assert values["gain_delta_db"] == pytest.approx(20 * math.log10(low / high), abs=2e-4)
+
+
+@pytest.mark.parametrize("unsettled", ["lodrive_hi.txt", "lodrive_lo.txt"])
+def test_lodrive_unsettled_file_is_refused(tmp_path, unsettled, post):
+    for name in ("lodrive_hi.txt", "lodrive_lo.txt"):
+        write_wrdata(tmp_path / name, out_columns(0.05, 0.0497 if name == unsettled else None))
+    refused(post("lodrive.py", tmp_path), f"{unsettled}.*not settled")
+
+
+def test_lodrive_windows_follow_settling_time(tmp_path, post):
+    # records from 100 ns, as written for a run with 100 ns of settling
+    write_wrdata(tmp_path / "lodrive_hi.txt", out_columns(0.05, 0.0502, start=100e-9, stop=140e-9))
+    write_wrdata(tmp_path / "lodrive_lo.txt", out_columns(0.045, start=100e-9, stop=140e-9))
+    values = figures_of(post("lodrive.py", tmp_path, "--settle-ns", "100"))
+    assert values["gain_hi_db"] == pytest.approx(gain(0.0502), abs=2e-4)
+    assert values["gain_delta_db"] == pytest.approx(20 * math.log10(0.045 / 0.0502), abs=2e-4)
+    refused(post("lodrive.py", tmp_path), "before the record")
+
+
+def test_lodrive_missing_file_is_refused(tmp_path, post):
+    write_wrdata(tmp_path / "lodrive_hi.txt", out_columns(0.05))
+    refused(post("lodrive.py", tmp_path), "lodrive_lo.txt: no such file")
+
+
+def test_lodrive_short_record_is_refused(tmp_path, post):
+    write_wrdata(tmp_path / "lodrive_hi.txt", out_columns(0.05))
+    write_wrdata(tmp_path / "lodrive_lo.txt", out_columns(0.05, stop=49.5e-9))
+    refused(post("lodrive.py", tmp_path), "lodrive_lo.txt.*runs past the record")
+
+
+# COMPRESSION
+
+GAIN_SS = -6.0
+
+
+def comp_columns(level, loss, drain_lo, margin_p, margin_n, usb_second=None):
+    time = span()
+    amplitude = math.sqrt(200 * 1e-3 * 10 ** ((level + GAIN_SS - loss) / 10))
+    second = amplitude if usb_second is None else usb_second(amplitude)
+    amplitude = np.where(time >= 30e-9 - STEP / 2, second, amplitude)
+    # least value on the sample at 25 ns, in the first window, and 50 mV higher in the second
+    swing = 1 - np.cos(TWO_PI * LO * (time - 25e-9)) + 0.05 * (time >= 30e-9 - STEP / 2)
+    gp = 0.65 + tone(0.01, USB, 0.0, time)
+    gn = 0.65 - tone(0.01, USB, 0.0, time)
+    return {
+        "time": time,
+        "out": tone(amplitude, USB, 1.0, time) + tone(0.1 * amplitude, LSB, 0.0, time) + tone(0.002, LO, 0, time),
+        "dp": gp + margin_p + 0.3 * swing,
+        "dn": gn + margin_n + 0.2 * swing,
+        "gp": gp,
+        "gn": gn,
+        "dcm": 0.7 + tone(drain_lo, LO, 0.3, time),
+    }
+
+
+def write_levels(folder, rows):
+    for index, row in enumerate(rows, start=1):
+        write_wrdata(folder / f"comp_{index}.txt", comp_columns(*row))
+    return ",".join(f"{row[0]:g}" for row in rows)
+
+
+# level, loss, LO on dcm, least vdg of the p and n devices
+LEVELS = [
+    (-20.0, 0.4, 0.030, -0.10, -0.12),
+    (-30.0, 0.0, 0.020, -0.05, -0.06),
+    (-10.0, 3.0, 0.050, -0.15, -0.25),
+    (-25.0, -0.2, 0.025, -0.08, -0.07),
+    (-15.0, 1.6, 0.040, -0.20, -0.18),
+]
+
+
+@pytest.fixture(scope="module")
+def levels_case(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("compression")
+    return folder, write_levels(folder, LEVELS)
+
+
+def copy_levels(levels_case, folder):
+    shutil.copytree(levels_case[0], folder, dirs_exist_ok=True)
+    return levels_case[1]
+
+
+def test_compression_figures(levels_case, post):
+    # loss crosses 1 dB half way from -20 to -15 dBm in
+    folder, levels = levels_case
+    values = figures_of(post("compression.py", folder, "--levels", levels))
+    assert values["op1db_dbm"] == pytest.approx(-17.5 + GAIN_SS - 1.0, abs=2e-4)
+    assert values["gain_ss_db"] == pytest.approx(GAIN_SS, abs=2e-4)
+    assert values["op1db_bound"] == 0
+    assert values["lo_cm_drain_mv"] == pytest.approx(20.0, abs=2e-4)
+    assert values["pair_vdg_min_mv"] == pytest.approx(-250.0, abs=2e-4)
+
+
+def test_compression_least_margin_on_other_device(levels_case, tmp_path, post):
+    levels = copy_levels(levels_case, tmp_path)
+    write_wrdata(tmp_path / "comp_1.txt", comp_columns(-20.0, 0.4, 0.030, -0.31, -0.12))
+    values = figures_of(post("compression.py", tmp_path, "--levels", levels))
+    assert values["pair_vdg_min_mv"] == pytest.approx(-310.0, abs=2e-4)
+    assert values["op1db_dbm"] == pytest.approx(-17.5 + GAIN_SS - 1.0, abs=2e-4)
+
+
+def test_compression_option_form_with_equals(levels_case, post):
+    folder, levels = levels_case
+    values = figures_of(post("compression.py", folder, f"--levels={levels}"))
+    assert values["op1db_dbm"] == pytest.approx(-17.5 + GAIN_SS - 1.0, abs=2e-4)
+
+
+def test_compression_not_reached_is_a_bound(tmp_path, post):
+    rows = [(-30.0, 0.0, 0.02, -0.1, -0.1), (-20.0, -0.3, 0.03, -0.1, -0.1), (-25.0, 0.1, 0.01, -0.1, -0.1)]
+    values = figures_of(post("compression.py", tmp_path, "--levels", write_levels(tmp_path, rows)))
+    assert values["op1db_bound"] == 1
+    assert values["op1db_dbm"] == pytest.approx(-20.0 + GAIN_SS + 0.3, abs=2e-4)
+
+
+def test_compression_unsettled_level_is_refused(levels_case, tmp_path, post):
+    levels = copy_levels(levels_case, tmp_path)
+    write_wrdata(tmp_path / "comp_3.txt", comp_columns(*LEVELS[2], usb_second=lambda amplitude: 0.99 * amplitude))
+    refused(post("compression.py", tmp_path, "--levels", levels), "comp_3.txt.*not settled")
+
+
+def test_compression_missing_level_file_is_refused(levels_case, tmp_path, post):
+    levels = copy_levels(levels_case, tmp_path)
+    (tmp_path / "comp_4.txt").unlink()
+    refused(post("compression.py", tmp_path, "--levels", levels), "comp_4.txt: no such file")
+
+
+def test_compression_file_without_level_is_refused(levels_case, post):
+    refused(post("compression.py", levels_case[0], "--levels", "-20,-30,-10,-25"), "comp_5.txt .*no level")
+
+
+def test_compression_garbled_levels_are_refused(levels_case, post):
+    folder, levels = levels_case
+    refused(post("compression.py", folder, "--levels", levels.replace("-10", "-1O")), "not a comma list")
+
+
+def test_compression_without_levels_is_refused(tmp_path, post):
+    result = post("compression.py", tmp_path)
+    assert result.returncode != 0
+    assert "--levels" in result.stderr
+
+
+def test_compression_truncated_level_is_refused(levels_case, tmp_path, post):
+    levels = copy_levels(levels_case, tmp_path)
+    path = tmp_path / "comp_2.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:30000]))
+    refused(post("compression.py", tmp_path, "--levels", levels), "comp_2.txt.*runs past the record")
+
+
+# BURST
+
+BURST_USB = 0.04
+
+
+def burst_columns(envelope, stop=150e-9, enable_at=20.0003e-9, enable_level=1.2):
+    time = span(0.0, stop)
+    en = enable_level * np.clip((time - enable_at + 50e-12) / 100e-12, 0.0, 1.0)
+    out = BURST_USB * envelope(time) * tone(1.0, USB, 0.3, time) + tone(0.002, LO, 0.0, time)
+    return {"time": time, "out": out, "en": en}
+
+
+def reference_columns(usb=BURST_USB, usb_second=None):
+    return out_columns(usb, usb_second)
+
+
+def test_burst_figures(tmp_path, post):
+    # last windows sit 0.05 dB under the reference, and windows from 79 ns on are within 1 dB
+    scale = 10 ** (-0.05 / 20)
+    write_wrdata(tmp_path / "burst.txt", burst_columns(lambda time: scale * (time >= 80.68e-9)))
+    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    values = figures_of(post("burst.py", tmp_path))
+    assert values["gain_ref_db"] == pytest.approx(gain(BURST_USB), abs=2e-4)
+    assert values["gain_db"] == pytest.approx(gain(BURST_USB) - 0.05, abs=2e-4)
+    assert values["t_wake_ns"] == pytest.approx(79.0, abs=2e-4)
+
+
+def test_burst_slow_tail_is_refused(tmp_path, post):
+    def envelope(time):
+        return np.where(time < 40e-9, 0.0, 1.0 - 0.1 * np.exp(-(time - 40e-9) / 150e-9))
+
+    write_wrdata(tmp_path / "burst.txt", burst_columns(envelope))
+    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    refused(post("burst.py", tmp_path), "did not settle")
+
+
+def test_burst_without_enable_edge_is_refused(tmp_path, post):
+    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9, enable_level=0.55))
+    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    refused(post("burst.py", tmp_path), "never rises through 0.6 V")
+
+
+def test_burst_unsettled_reference_is_refused(tmp_path, post):
+    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9))
+    write_wrdata(tmp_path / "burst_ref.txt", reference_columns(usb_second=BURST_USB * 1.01))
+    refused(post("burst.py", tmp_path), "burst_ref.txt.*not settled")
+
+
+def test_burst_missing_reference_is_refused(tmp_path, post):
+    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9))
+    refused(post("burst.py", tmp_path), "burst_ref.txt: no such file")
+
+
+def test_burst_cut_inside_a_row_is_refused(tmp_path, post):
+    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    path = tmp_path / "burst.txt"
+    write_wrdata(path, burst_columns(np.ones_like, stop=60e-9))
+    text = path.read_text()
+    path.write_text(text[:len(text) - 20])
+    refused(post("burst.py", tmp_path), "burst.txt: line .* fields, expected 3")
+
+
+def test_burst_without_supply_is_refused(tmp_path, post):
+    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9))
+    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    refused(post("burst.py", tmp_path, vdd=None), "SIGNOFF_VDD")
+
+
+# COMMANDS
+
+def test_mixer_runs_as_a_command(mixer_case, tmp_path):
+    assert figures_of(run("mixer.py", mixer_case))["gain_db"] == pytest.approx(gain(0.0401), abs=2e-4)
+    refused(run("mixer.py", tmp_path), "mixer.txt: no such file")
+
+
+def test_lodrive_runs_as_a_command(tmp_path):
+    write_wrdata(tmp_path / "lodrive_hi.txt", out_columns(0.05))
+    refused(run("lodrive.py", tmp_path), "lodrive_lo.txt: no such file")
+    write_wrdata(tmp_path / "lodrive_lo.txt", out_columns(0.045))
+    assert figures_of(run("lodrive.py", tmp_path))["gain_delta_db"] == \
+        pytest.approx(20 * math.log10(0.9), abs=2e-4)
+
+
+def test_compression_runs_as_a_command(levels_case):
+    folder, levels = levels_case
+    assert figures_of(run("compression.py", folder, "--levels", levels))["op1db_dbm"] == \
+        pytest.approx(-24.5, abs=2e-4)
+    refused(run("compression.py", folder, "--levels", "-30,-25"), "comp_3.txt .*no level")
+
+
+def test_burst_runs_as_a_command(tmp_path):
+    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9))
+    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    values = figures_of(run("burst.py", tmp_path))
+    assert values["t_wake_ns"] == pytest.approx(20.0, abs=2e-4)
+    assert values["gain_db"] == pytest.approx(gain(BURST_USB), abs=2e-4)
+    refused(run("burst.py", tmp_path, vdd=None), "SIGNOFF_VDD")
