@@ -5,8 +5,10 @@ cutring burst bench, wake-up from sleep with an AC-coupled baseband driver
 .include $ROOT/benches/fixture.sp
 
 * BASEBAND FROM A 100 OHM SOURCE, AC-COUPLED WITH 1 NF A SIDE
-* The operating point is taken asleep, so the coupling capacitors start charged to the sleep level of vcm.
-vbb bb_s1 bb_s2 sin(0 {sqrt(8*100*1e-3*10**(pin_dbm/10))} {fbb})
+* The driver's common mode is ground. The operating point is taken asleep, so the coupling
+* capacitors start charged to the sleep level of vcm.
+vbbp bb_s1 0 sin(0 {sqrt(2*100*1e-3*10**(pin_dbm/10))} {fbb})
+vbbn bb_s2 0 sin(0 {-sqrt(2*100*1e-3*10**(pin_dbm/10))} {fbb})
 rbb1 bb_s1 bb_c1 50
 rbb2 bb_s2 bb_c2 50
 cac1 bb_c1 bbp 1n

@@ -119,10 +119,16 @@ let tau_loop_ns = 1e9/(2*pi*pole)
 echo "dc_loop_gain = $&dc_gain"
 echo "unity_gain_mhz = $&unity_mhz"
 echo "tau_loop_ns = $&tau_loop_ns"
-if pm > 1e5
-  echo "ERROR: the loop gain never crosses unity, no phase margin"
+let dc_phase = tph[0]
+echo "dc_loop_phase_deg = $&dc_phase"
+if abs(dc_phase) > 10
+  echo "ERROR: the loop gain is not positive at low frequency, so the feedback is not negative"
 else
-  echo "phase_margin_deg = $&pm"
+  if pm > 1e5
+    echo "ERROR: the loop gain never crosses unity, no phase margin"
+  else
+    echo "phase_margin_deg = $&pm"
+  end
 end
 
 * FEEDBACK NODE TIME CONSTANT

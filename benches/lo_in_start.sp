@@ -71,9 +71,8 @@ foreach node lo_i lo_x
   let rms_final = mean(wrms*settled)/mean(settled)
   let outside = (abs(wmean - mean_final) gt 0.025) + (abs(wrms - rms_final) gt 0.05*rms_final)
   let last = vecmax((outside gt 0)*tend)*1e9
-  let swing = 2*sqrt(2)*rms_final
   echo "{$node}_mean_v = $&mean_final"
-  echo "{$node}_swing_v = $&swing"
+  echo "{$node}_rms_v = $&rms_final"
   if first > 0
     if rms_final < 0.1
       echo "ERROR: lo_i is not swinging at the end of the run"

@@ -108,13 +108,16 @@ foreach amplitude 0.8934 0.3170
 end
 
 * SLEEP
-* en low with the LO at +3 dBm, supply currents averaged over the last 2 ns of a 5 ns run.
+* en low with the LO at +3 dBm, supply currents averaged over the last 20 LO periods of a 10 ns run.
 alterparam alo=0.8934
 reset
 alter ven dc = 0
-tran 1p 5n 3n 1p
-let i_in_sleep = -1e6*mean(i(vsup_in))
-let i_chain_sleep = -1e6*mean(i(vsup_chain))
+let tsleep = 10n - nper*period
+tran 1p 10n $&tsleep 1p
+linearize i(vsup_in) i(vsup_chain)
+let nsleep = length(time) - 1
+let i_in_sleep = -1e6*mean(i(vsup_in)[0,nsleep-1])
+let i_chain_sleep = -1e6*mean(i(vsup_chain)[0,nsleep-1])
 echo "i_in_sleep_ua = $&i_in_sleep"
 echo "i_chain_sleep_ua = $&i_chain_sleep"
 .endc
