@@ -29,7 +29,7 @@ foreach level -15 -9 -5 -2 0 2 4 6
   let gn = v(xdut.xcore.bgp)
   let dcm = (v(rfp) + v(rfn)) / 2
   linearize out dp dn gp gn dcm
-  wrdata comp_$&k.txt out dp dn gp gn dcm
+  wrdata comp_{$&k}.txt out dp dn gp gn dcm
   destroy all
 end
 .endc
