@@ -35,5 +35,11 @@ signoff:
 	  signoff run $$config; \
 	done
 
+# BLOCK BENCHES
+BLOCKS := bias bb lo_path core
+
+blocks:
+	@set -e; for block in $(BLOCKS); do signoff sim benches/blocks.toml $$block --corner $(CORNER); done
+
 clean:
 	rm -rf build

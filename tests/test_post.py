@@ -478,3 +478,28 @@ def test_burst_runs_as_a_command(tmp_path):
     assert values["t_wake_ns"] == pytest.approx(20.0, abs=2e-4)
     assert values["gain_db"] == pytest.approx(gain(BURST_USB), abs=2e-4)
     refused(run("burst.py", tmp_path, vdd=None), "SIGNOFF_VDD")
+
+
+# BLOCK GAIN
+
+def test_block_gain_reads_usb_and_feedthrough(tmp_path, post):
+    write_wrdata(tmp_path / "out.txt", out_columns(0.05))
+    values = figures_of(post("gain.py", tmp_path))
+    assert values["gain_db"] == pytest.approx(gain(0.05), abs=2e-4)
+    assert values["lo_ft_dbc"] == pytest.approx(20 * math.log10(0.003 / 0.05), abs=2e-4)
+
+
+def test_block_gain_lower_sideband_is_not_gain(tmp_path, post):
+    time = span()
+    write_wrdata(tmp_path / "out.txt", {"time": time, "out": tone(0.05, LSB, 0.1, time) + tone(5e-4, USB, 0.0, time)})
+    values = figures_of(post("gain.py", tmp_path))
+    assert values["gain_db"] == pytest.approx(gain(5e-4), abs=2e-3)
+    assert values["lsb_dbc"] == pytest.approx(40.0, abs=2e-3)
+
+
+def test_block_gain_named_file_and_refusals(tmp_path, post):
+    write_wrdata(tmp_path / "core.txt", out_columns(0.05, 0.0497))
+    refused(post("gain.py", tmp_path), "out.txt: no such file")
+    refused(post("gain.py", tmp_path, "--file", "core.txt"), "core.txt.*not settled")
+    write_wrdata(tmp_path / "core.txt", out_columns(0.05, stop=45e-9))
+    refused(post("gain.py", tmp_path, "--file", "core.txt"), "core.txt.*runs past the record")

@@ -155,6 +155,7 @@ foreach amplitude 0.3170 0
   let vh = mean(v(vdd_chain))/2
   meas tran t_ena when v(ena)=vh rise=1
   linearize v(lo_x) v(lo_i) v(vdd_chain)
+  let vh = mean(v(vdd_chain))/2
   let npts = length(time)
   let m = npts - 1
   let x = v(lo_x)
