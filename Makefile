@@ -2,7 +2,7 @@ CONFIG := signoff/cutring.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup setup-test mixer bench test tones signoff blocks clean
+.PHONY: all setup setup-test mixer bench test tones signoff settling blocks clean
 
 all: mixer
 
@@ -34,6 +34,13 @@ signoff:
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
 	done
+
+# SETTLING RECORD
+# The mixer at slow_cold after 10 ns and after 100 ns of settling, on three mismatch seeds.
+settling:
+	@mkdir -p build
+	signoff sim $(CONFIG) mixer --corner slow_cold --samples 3 | tee build/settling_10ns.log
+	signoff sim $(CONFIG) mixer --corner slow_cold --samples 3 --at tsettle=100n | tee build/settling_100ns.log
 
 # BLOCK BENCHES
 BLOCKS := bias bb lo_path core

@@ -273,3 +273,24 @@ def test_report_refuses_non_finite_and_prints_nothing(capsys):
     with pytest.raises(figures.MeasurementError, match="gain_db"):
         figures.report({"lo_ft_dbc": -41.0, "gain_db": -math.inf})
     assert capsys.readouterr().out == ""
+
+
+# SPICE NUMBERS AND SETTLING TIME
+
+@pytest.mark.parametrize("text, value", [("100n", 100e-9), ("10N", 10e-9), ("2e-9", 2e-9), ("1.5meg", 1.5e6),
+                                         ("3m", 3e-3), ("20ns", 20e-9), ("7", 7.0)])
+def test_spice_number(text, value):
+    assert figures.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "n100", "abc", "1..2n"])
+def test_spice_number_refuses_garbage(text):
+    with pytest.raises(figures.MeasurementError):
+        figures.spice_number(text)
+
+
+def test_settle_default_follows_signoff_parameter(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TSETTLE", raising=False)
+    assert figures.settle_ns_default() == pytest.approx(10.0)
+    monkeypatch.setenv("SIGNOFF_TSETTLE", "100n")
+    assert figures.settle_ns_default() == pytest.approx(100.0)

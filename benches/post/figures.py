@@ -183,9 +183,35 @@ def argument_parser(description, available=True):
         parser.add_argument("--bb-dbm", type=float, default=-15.0,
                             help="baseband power available from the 100 ohm source (default -15)")
     parser.add_argument("--load-ohm", type=float, default=100.0, help="differential RF load (default 100)")
-    parser.add_argument("--settle-ns", type=float, default=10.0,
-                        help="start of the first of the two 20 ns windows (default 10)")
+    parser.add_argument("--settle-ns", type=float, default=settle_ns_default(),
+                        help="start of the first of the two 20 ns windows (default $SIGNOFF_TSETTLE, else 10)")
     return parser
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A number as SPICE writes it: 100n, 1.5meg, 2e-9 (units after the scale are ignored, as in SPICE)."""
+    lowered = text.strip().lower()
+    head = lowered.rstrip("abcdefghijklmnopqrstuvwxyz")
+    try:
+        value = float(head)
+    except ValueError:
+        raise MeasurementError(f"{text!r} is not a SPICE number") from None
+    tail = lowered[len(head):]
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if tail.startswith(suffix):
+            return value * SPICE_SCALE[suffix]
+    return value
+
+
+def settle_ns_default():
+    """The deck's tsettle when signoff sets it (signoff sim --at tsettle=100n), else 10 ns."""
+    text = os.environ.get("SIGNOFF_TSETTLE")
+    if text is None:
+        return SETTLE_S * 1e9
+    return spice_number(text) * 1e9
 
 
 def add_vdd(parser):
