@@ -16,13 +16,10 @@ iref_gen ref_d 0 50u
 xrefd ref_d ref_d vdd_bench vdd_bench sg13_lv_pmos w=4u l=1u
 xrefo iref ref_d vdd_bench vdd_bench sg13_lv_pmos w=4u l=1u
 
-* LO_X FROM A SHARP SQUARE THROUGH KIT INVERTERS
-* Stands in for the chain, so the core is judged apart from the LO path.
-vlo lo0 0 pulse(0 {vdd} 0 15p 15p {0.5/flo-15p} {1/flo})
-xi1p lo1 lo0 vdd_lo vdd_lo sg13_lv_pmos w=10u l=0.13u ng=4
-xi1n lo1 lo0 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xi2p lo_x lo1 vdd_lo vdd_lo sg13_lv_pmos w=30u l=0.13u ng=8
-xi2n lo_x lo1 0 0 sg13_lv_nmos w=12u l=0.13u ng=4
+* LO_X FROM A SHARP SQUARE
+* 25 ps edges from 25 ohm stand in for the chain's last stage, so the core is judged apart from the LO path.
+vlo lo0 0 pulse(0 {vdd} 0 25p 25p {0.5/flo-25p} {1/flo})
+rlo lo0 lo_x 25
 
 * BASEBAND FROM A FLOATING 100 OHM SOURCE
 vbb bb_s1 bb_s2 sin(0 {sqrt(8*100*1e-3*10**(pin_dbm/10))} {fbb})
