@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(outp) v(outn) v(en)
-tran 1p 340n
+tran 1p 340n 0 2p
 let out = v(outp) - v(outn)
 let en = v(en)
 linearize out en
@@ -29,7 +29,7 @@ destroy all
 * Settled reference: the same bench with en high from the operating point.
 alterparam en_in0=0
 reset
-tran 1p 50n 10n
+tran 1p 50n 10n 2p
 let out = v(outp) - v(outn)
 linearize out
 wrdata burst_ref.txt out

@@ -21,7 +21,7 @@ foreach level -15 -9 -5 -2 0 2 4 6
   let k = k + 1
   alterparam pin_dbm=$level
   reset
-  tran 1p 50n 10n
+  tran 1p 50n 10n 2p
   let out = v(outp) - v(outn)
   let dp = v(rfp)
   let dn = v(rfn)

@@ -25,22 +25,23 @@ iinj 0 lo_i dc 0 ac 0
 chold lo_i 0 1e-18
 
 * CHAIN AND DRIVER LOAD
+* The core's drivers with their coupling caps into kit gates of the switch pairs' size.
 xchain lo_i ena lo_x vdd 0 cutring_lo_chain
 vcm cm 0 {vdd/2}
 vbn bn 0 {min(vdd/2+0.45, vdd-0.05)}
 vbp bp 0 {max(vdd/2-0.45, 0.05)}
-xdrvn_n dn lo_x 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
-xdrvn_p dn lo_x vdd vdd sg13_lv_pmos w=25u l=0.13u ng=5
-xccn gn dn cap_cmim w=19u l=19u
-xgn1 cm gn cm 0 sg13_lv_nmos w=46u l=0.13u ng=8
-xgn2 cm gn cm 0 sg13_lv_nmos w=46u l=0.13u ng=8
-xrbn gn bn 0 rppd w=1u l=3.8u b=0
-xdrvp_n dp lo_x 0 0 sg13_lv_nmos w=23u l=0.13u ng=4
-xdrvp_p dp lo_x vdd vdd sg13_lv_pmos w=58u l=0.13u ng=10
-xccp gp dp cap_cmim w=28u l=28u
-xgp1 cm gp cm vdd sg13_lv_pmos w=112u l=0.13u ng=20
-xgp2 cm gp cm vdd sg13_lv_pmos w=112u l=0.13u ng=20
-xrbp gp bp 0 rppd w=1u l=3.8u b=0
+xdrvn_n dn lo_x 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=2
+xdrvn_p dn lo_x vdd vdd sg13_lv_pmos w=19u l=0.13u ng=5
+xccn gn dn cap_cmim w=16.4u l=16.4u
+xgn1 cm gn cm 0 sg13_lv_nmos w=57u l=0.13u ng=12
+xgn2 cm gn cm 0 sg13_lv_nmos w=57u l=0.13u ng=12
+xrbn bn gn 0 rppd w=0.5u l=1.6u b=0
+xdrvp_n dp lo_x 0 0 sg13_lv_nmos w=17u l=0.13u ng=4
+xdrvp_p dp lo_x vdd vdd sg13_lv_pmos w=43u l=0.13u ng=10
+xccp gp dp cap_cmim w=25u l=25u
+xgp1 cm gp cm vdd sg13_lv_pmos w=128u l=0.13u ng=26
+xgp2 cm gp cm vdd sg13_lv_pmos w=128u l=0.13u ng=26
+xrbp bp gp 0 rppd w=0.5u l=1.6u b=0
 
 * REFERENCE LOOP
 * A transconductor into RL || CL, broken before Rs into RA || CA. Its return ratio is known in closed form,
@@ -131,14 +132,20 @@ else
   end
 end
 
-* FEEDBACK NODE TIME CONSTANT
-* With lo_i held, v(in)/v(lo_fb) = 1/(1 + s Rf Cin), so Rf Cin is read at 10 MHz.
+* FEEDBACK NODE TIME CONSTANTS
+* With lo_i held, v(gate)/v(lo_fb) = 1/(1 + s R C) at each gate, so each R C is read at 10 MHz.
+* tau_fb_ns is the slower of the two.
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 alter chold = 1e-6
 ac lin 1 1e7 1e7
-let ratio = v(lo_fb)/v(xlo_in.in) - 1
-let tau_fb_ns = 1e9*imag(ratio)/(2*pi*1e7)
+let ratio_n = v(lo_fb)/v(xlo_in.in_n) - 1
+let ratio_p = v(lo_fb)/v(xlo_in.in_p) - 1
+let tau_fb_n_ns = 1e9*imag(ratio_n)/(2*pi*1e7)
+let tau_fb_p_ns = 1e9*imag(ratio_p)/(2*pi*1e7)
+let tau_fb_ns = (tau_fb_n_ns gt tau_fb_p_ns)*tau_fb_n_ns + (tau_fb_n_ns le tau_fb_p_ns)*tau_fb_p_ns
+echo "tau_fb_n_ns = $&tau_fb_n_ns"
+echo "tau_fb_p_ns = $&tau_fb_p_ns"
 echo "tau_fb_ns = $&tau_fb_ns"
 .endc
 .end

@@ -21,23 +21,24 @@ xlo_in lo lo_i lo_i enb vdd 0 cutring_lo_in
 xchain lo_i ena lo_x vdd 0 cutring_lo_chain
 
 * DRIVER LOADS
+* The core's drivers with their coupling caps into kit gates of the switch pairs' size.
 vcm cm 0 {vdd/2}
 vbn bn 0 {min(vdd/2+0.45, vdd-0.05)}
 vbp bp 0 {max(vdd/2-0.45, 0.05)}
-xdrvn_n dn lo_x 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
-xdrvn_p dn lo_x vdd vdd sg13_lv_pmos w=25u l=0.13u ng=5
-xccn gn dn cap_cmim w=19u l=19u
-xgn1 cm gn cm 0 sg13_lv_nmos w=46u l=0.13u ng=8
-xgn2 cm gn cm 0 sg13_lv_nmos w=46u l=0.13u ng=8
-xrbn gn bn 0 rppd w=1u l=3.8u b=0
-xdrvp_n dp lo_x 0 0 sg13_lv_nmos w=23u l=0.13u ng=4
-xdrvp_p dp lo_x vdd vdd sg13_lv_pmos w=58u l=0.13u ng=10
-xccp gp dp cap_cmim w=28u l=28u
-xgp1 cm gp cm vdd sg13_lv_pmos w=112u l=0.13u ng=20
-xgp2 cm gp cm vdd sg13_lv_pmos w=112u l=0.13u ng=20
-xrbp gp bp 0 rppd w=1u l=3.8u b=0
+xdrvn_n dn lo_x 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=2
+xdrvn_p dn lo_x vdd vdd sg13_lv_pmos w=19u l=0.13u ng=5
+xccn gn dn cap_cmim w=16.4u l=16.4u
+xgn1 cm gn cm 0 sg13_lv_nmos w=57u l=0.13u ng=12
+xgn2 cm gn cm 0 sg13_lv_nmos w=57u l=0.13u ng=12
+xrbn bn gn 0 rppd w=0.5u l=1.6u b=0
+xdrvp_n dp lo_x 0 0 sg13_lv_nmos w=17u l=0.13u ng=4
+xdrvp_p dp lo_x vdd vdd sg13_lv_pmos w=43u l=0.13u ng=10
+xccp gp dp cap_cmim w=25u l=25u
+xgp1 cm gp cm vdd sg13_lv_pmos w=128u l=0.13u ng=26
+xgp2 cm gp cm vdd sg13_lv_pmos w=128u l=0.13u ng=26
+xrbp bp gp 0 rppd w=0.5u l=1.6u b=0
 
-.save v(lo_i) v(lo_x)
+.save v(lo_i) v(lo_x) v(vdd)
 
 .control
 set num_threads=1
@@ -47,7 +48,7 @@ set num_threads=1
 let period = 1/5.8e9
 let grid = period/32
 tran $&grid 200n 0 2p uic
-linearize v(lo_i) v(lo_x)
+linearize v(lo_i) v(lo_x) v(vdd)
 
 * START-UP TIME
 * Mean and RMS swing of a node are taken over a sliding window of one LO period. The settled values are
@@ -59,6 +60,16 @@ let npts = length(time)
 let index = vector(npts) + 1
 let tend = time[nwin,npts-1]
 let settled = tend gt 180e-9
+* LO_X CYCLES
+* lo_x must cross vdd/2 upwards once per LO period over the last 20 ns (116 periods), or the stage is
+* given no start-up time.
+let vh = v(vdd)[npts-1]/2
+let high = v(lo_x) gt vh
+let rising = high[1,npts-1] gt high[0,npts-2]
+let late = time[1,npts-1] gt 180e-9
+let lo_x_cycles = mean(rising*late)*length(rising)
+echo "lo_x_cycles_last_20ns = $&lo_x_cycles"
+
 let first = 1
 foreach node lo_i lo_x
   let w = v($node)
@@ -77,7 +88,11 @@ foreach node lo_i lo_x
     if rms_final < 0.1
       echo "ERROR: lo_i is not swinging at the end of the run"
     else
-      echo "t_start_ns = $&last"
+      if lo_x_cycles < 114.5
+        echo "ERROR: lo_x misses LO periods at the end of the run"
+      else
+        echo "t_start_ns = $&last"
+      end
     end
   else
     if rms_final < 0.1

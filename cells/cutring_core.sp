@@ -3,24 +3,24 @@
 * Both drivers take lo_x, so the nMOS and pMOS gates move in the same phase.
 * Each is sized for the same time constant into its coupled load.
 xdrvn_p drv_n lo_x vddlo vddlo sg13_lv_pmos w=19u l=0.13u ng=5 ; 2.5x the nMOS for equal edges
-xdrvn_n drv_n lo_x vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ; about 80 fF through Ccn in 15 ps
+xdrvn_n drv_n lo_x vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ; kept small so the chain can drive lo_x at ss
 xdrvp_p drv_p lo_x vddlo vddlo sg13_lv_pmos w=43u l=0.13u ng=10 ; 2.5x the nMOS for equal edges
 xdrvp_n drv_p lo_x vss vss sg13_lv_nmos w=17u l=0.13u ng=4 ; load 2.3x that of drv_n
 
 * GATE COUPLING
 * Bottom plates face the drivers. Ccn and Ccp are about four times their gate load, so k is 0.8.
-xccn gn drv_n cap_cmim w=16.4u l=16.4u ; 0.40 pF against 0.10 pF of nMOS gates
-xccp gp drv_p cap_cmim w=25u l=25u ; 0.94 pF against 0.23 pF of pMOS gates
-xrbn vbn gn vss rppd w=0.5u l=1.6u ; 1 kohm, 0.5 ns with the gate network
-xrbp vbp gp vss rppd w=0.5u l=1.6u ; 1 kohm, 1.2 ns with the gate network
+xccn gn drv_n cap_cmim w=19u l=19u ; 0.54 pF against 0.13 pF of nMOS gates
+xccp gp drv_p cap_cmim w=29u l=29u ; 1.26 pF against 0.30 pF of pMOS gates
+xrbn vbn gn vss rppd w=0.5u l=1.6u ; 1 kohm, 0.7 ns with the gate network
+xrbp vbp gp vss rppd w=0.5u l=1.6u ; 1 kohm, 1.6 ns with the gate network
 
 * SWITCH QUAD
 * Mn1 bbp-mxp and Mn2 bbn-mxn pass straight, Mp1 bbp-mxn and Mp2 bbn-mxp pass crossed.
 * The pMOS is 2.5 times wider so both phases have about the same on-resistance.
-xmn1 mxp gn bbp vss sg13_lv_nmos w=18u l=0.13u ng=6 ; Ron about 55 ohm at tt, mixer-node pole near 12 ps
-xmn2 mxn gn bbn vss sg13_lv_nmos w=18u l=0.13u ng=6 ; matched to Mn1
-xmp1 mxn gp bbp vdd sg13_lv_pmos w=45u l=0.13u ng=15 ; Ron matched to Mn1
-xmp2 mxp gp bbn vdd sg13_lv_pmos w=45u l=0.13u ng=15 ; matched to Mp1
+xmn1 mxp gn bbp vss sg13_lv_nmos w=24u l=0.13u ng=8 ; Ron about 40 ohm at tt, 0.5 dB more gain at slow_hot than 18 um
+xmn2 mxn gn bbn vss sg13_lv_nmos w=24u l=0.13u ng=8 ; matched to Mn1
+xmp1 mxn gp bbp vdd sg13_lv_pmos w=60u l=0.13u ng=20 ; Ron matched to Mn1
+xmp2 mxp gp bbn vdd sg13_lv_pmos w=60u l=0.13u ng=20 ; matched to Mp1
 
 * RF COUPLING
 * Crf is about eight times the pair's input capacitance. Bottom plates face the mixer nodes.

@@ -1,27 +1,99 @@
 .subckt cutring_lo_chain lo_i ena lo_x vdd vss
-* INPUT COUPLING AND DUTY LOOP
-* lo_x is fed back to the gate's input through a large resistor. Five inversions make it negative feedback
-* that holds the mean of lo_x at the gate's trip point, so the duty stays near 50 % whatever the taper's edges.
-* Note that with ena high and no LO the loop runs free as a slow relaxation oscillator.
-xcin x lo_i cap_cmim w=8.4u l=8.4u                          ; 106 fF, 5x the gate's input so little of lo_i is lost
-xrdc lo_x x vss rppd w=0.5u l=38u b=0                       ; 20 kohm, pole near 2.5 ns with the coupling cap
+* Each stage is an inverter whose two gates are coupled from the stage input by their own cap_cmim and
+* returned to the stage output by their own rppd, so it biases itself at its trip point and slices the
+* LO at its mean, which keeps the duty near 50 % without a loop. An offset current through each rppd
+* holds the nMOS gate above the output and the pMOS gate below it by the same amount, because at ss and
+* 1.08 V a gate at the trip point alone sits below threshold. The offset is largest at ss, small at tt
+* and zero at ff. A series nMOS and a small pull-up, both on ena, make every stage a NAND2 with ena.
 
-* GATE
-xmna1 nand x mid vss sg13_lv_nmos w=7u l=0.13u ng=2         ; stacked pair acts as a 3.5 um pull-down, fanout near 1.5
-xmna2 mid ena vss vss sg13_lv_nmos w=7u l=0.13u ng=2        ; same as its partner so the stack is symmetric
-xmpa1 nand x vdd vdd sg13_lv_pmos w=7.8u l=0.13u ng=2       ; sets the trip point, and with it the duty, at mid-rail
-xmpa2 nand ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; only holds the output high in sleep
+* SLEEP SIGNAL
+xslp_n sleep ena vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; drives only gates of park devices
+xslp_p sleep ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; same edge rate as the nMOS
 
-* TAPER
-xmn1 s1 nand vss vss sg13_lv_nmos w=4u l=0.13u ng=2         ; fanout near 2
-xmp1 s1 nand vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2         ; twice the nMOS for equal edges
-xmn2 s2 s1 vss vss sg13_lv_nmos w=9u l=0.13u ng=4           ; fanout near 2.3
-xmp2 s2 s1 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6          ; twice the nMOS for equal edges
-xmn3 s3 s2 vss vss sg13_lv_nmos w=18u l=0.13u ng=6          ; fanout near 2
-xmp3 s3 s2 vdd vdd sg13_lv_pmos w=36u l=0.13u ng=12         ; twice the nMOS for equal edges
-xmn4 lo_x s3 vss vss sg13_lv_nmos w=30u l=0.13u ng=8        ; drives the drivers' 0.25 pF and the wire at fanout near 2.5
-xmp4 lo_x s3 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=16       ; twice the nMOS for equal edges
+* OFFSET REFERENCE
+* The offset current is I0 less a copy of the current of an nMOS and a pMOS diode in series across the
+* supply. That stack conducts little when Vthn + |Vthp| is close to the supply and much at ff.
+xref_sw ref_top sleep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1       ; drops a few mV at 15 uA
+xref_r ref_top ref_d vss rppd w=0.5u l=76.7u b=0                   ; 40 kohm, I0 near 14 uA at ss
+xref_d ref_d ref_d vss vss sg13_lv_nmos w=2u l=0.3u ng=1           ; long channel for a better mirror
+xref_m ref_m ref_d vss vss sg13_lv_nmos w=2u l=0.3u ng=1           ; copies I0, matched to xref_d
+xref_p ref_m ref_m vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1           ; pMOS side of the I0 copy
+xref_o offn ref_m vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1            ; sources I0 into the offset diode
+xtrip_p trip trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1           ; pMOS diode of the stack, twice the nMOS
+xtrip_n trip trip trip_s vss sg13_lv_nmos w=1u l=0.13u ng=1        ; nMOS diode, minimum length as in the stages
+xtrip_sw trip_s ena vss vss sg13_lv_nmos w=2u l=0.13u ng=1         ; cuts the stack asleep, small drop
+xtrip_m offn trip vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1        ; subtracts 0.85 of the stack current
+xoff_d offn offn vss vss sg13_lv_nmos w=1u l=0.3u ng=1             ; remainder sets the offset sinks
+xoff_m offp offn vss vss sg13_lv_nmos w=1u l=0.3u ng=1             ; copies it for the pMOS side
+xoff_p offp offp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1             ; gate line of the offset sources
+xoffn_park offn sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; turns the offset sinks off asleep
+xoffp_park offp ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; turns the offset sources off asleep
+xrefm_park ref_m ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      ; keeps xref_o off asleep
+
+* Stage sizing: the coupling caps are four times the gate they drive (1.6 fF/um), the pMOS is 1.6 times
+* the nMOS, and each rppd gives 0.7 ns with its nMOS coupling cap. The offset devices are scaled to the
+* rppd so that every stage gets the same offset voltage (about 0.25 V at slow_cold).
+
+* STAGE 1
+xcn1 amp1_n lo_i cap_cmim w=3.6u l=3.6u                           ; 19 fF, light load on the input stage
+xcp1 amp1_p lo_i cap_cmim w=4.5u l=4.5u                           ; 31 fF for the pMOS gate
+xrn1 amp1 amp1_n vss rppd w=0.5u l=70u b=0                         ; 36 kohm, 0.7 ns with xcn1
+xrp1 amp1_p amp1 vss rppd w=0.5u l=70u b=0                         ; same value, so the offsets are equal
+xsrc1 amp1_n offp vdd vdd sg13_lv_pmos w=1.4u l=0.3u ng=1          ; offset current for 36 kohm
+xsnk1 amp1_p offn vss vss sg13_lv_nmos w=0.7u l=0.3u ng=1          ; same current out of the pMOS gate
+xn1 amp1 amp1_n foot1 vss sg13_lv_nmos w=3u l=0.13u ng=2           ; smallest stage, loads lo_i lightly
+xe1 foot1 ena vss vss sg13_lv_nmos w=6u l=0.13u ng=4               ; twice xn1 so the gate costs little
+xp1 amp1 amp1_p vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4           ; 1.6x the nMOS
+xk1 amp1 ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1              ; holds the output high asleep
+
+* STAGE 2
+xcn2 amp2_n amp1 cap_cmim w=4.15u l=4.15u                          ; 26 fF
+xcp2 amp2_p amp1 cap_cmim w=5.25u l=5.25u                          ; 41 fF
+xrn2 amp2 amp2_n vss rppd w=0.5u l=52.3u b=0                       ; 27 kohm, 0.7 ns with xcn2
+xrp2 amp2_p amp2 vss rppd w=0.5u l=52.3u b=0                       ; same value as xrn2
+xsrc2 amp2_n offp vdd vdd sg13_lv_pmos w=1.8u l=0.3u ng=1          ; offset current for 27 kohm
+xsnk2 amp2_p offn vss vss sg13_lv_nmos w=0.9u l=0.3u ng=1          ; same current out of the pMOS gate
+xn2 amp2 amp2_n foot2 vss sg13_lv_nmos w=4u l=0.13u ng=2           ; fanout 1.3 from stage 1
+xe2 foot2 ena vss vss sg13_lv_nmos w=8u l=0.13u ng=4               ; twice xn2
+xp2 amp2 amp2_p vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=4           ; 1.6x the nMOS
+xk2 amp2 ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1              ; holds the output high asleep
+
+* STAGE 3
+xcn3 drv1_n amp2 cap_cmim w=5.85u l=5.85u                          ; 51 fF
+xcp3 drv1_p amp2 cap_cmim w=7.4u l=7.4u                            ; 82 fF
+xrn3 drv1 drv1_n vss rppd w=0.5u l=26u b=0                         ; 13.7 kohm, 0.7 ns with xcn3
+xrp3 drv1_p drv1 vss rppd w=0.5u l=26u b=0                         ; same value as xrn3
+xsrc3 drv1_n offp vdd vdd sg13_lv_pmos w=3.7u l=0.3u ng=1          ; offset current for 13.7 kohm
+xsnk3 drv1_p offn vss vss sg13_lv_nmos w=1.8u l=0.3u ng=1          ; same current out of the pMOS gate
+xn3 drv1 drv1_n foot3 vss sg13_lv_nmos w=8u l=0.13u ng=4           ; fanout 2 from stage 2, signal is large here
+xe3 foot3 ena vss vss sg13_lv_nmos w=32u l=0.13u ng=8              ; four times xn3, keeps the pull-down strong at ss
+xp3 drv1 drv1_p vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=8          ; 1.6x the nMOS
+xk3 drv1 ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1              ; holds the output high asleep
+
+* STAGE 4
+xcn4 drv2_n drv1 cap_cmim w=7.75u l=7.75u                          ; 90 fF
+xcp4 drv2_p drv1 cap_cmim w=9.8u l=9.8u                            ; 144 fF
+xrn4 drv2 drv2_n vss rppd w=0.5u l=14.75u b=0                      ; 7.8 kohm, 0.7 ns with xcn4
+xrp4 drv2_p drv2 vss rppd w=0.5u l=14.75u b=0                      ; same value as xrn4
+xsrc4 drv2_n offp vdd vdd sg13_lv_pmos w=6.4u l=0.3u ng=2          ; offset current for 7.8 kohm
+xsnk4 drv2_p offn vss vss sg13_lv_nmos w=3.2u l=0.3u ng=2          ; same current out of the pMOS gate
+xn4 drv2 drv2_n foot4 vss sg13_lv_nmos w=14u l=0.13u ng=8          ; fanout 1.75, what slow_hot allows
+xe4 foot4 ena vss vss sg13_lv_nmos w=56u l=0.13u ng=14             ; four times xn4
+xp4 drv2 drv2_p vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=12         ; 1.6x the nMOS
+xk4 drv2 ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1              ; holds the output high asleep
+
+* STAGE 5
+xcn5 lo_x_n drv2 cap_cmim w=9.7u l=9.7u                            ; 141 fF
+xcp5 lo_x_p drv2 cap_cmim w=12.3u l=12.3u                          ; 227 fF
+xrn5 lo_x lo_x_n vss rppd w=0.5u l=9.3u b=0                        ; 5 kohm, 0.7 ns with xcn5
+xrp5 lo_x_p lo_x vss rppd w=0.5u l=9.3u b=0                        ; same value as xrn5
+xsrc5 lo_x_n offp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2           ; offset current for 5 kohm
+xsnk5 lo_x_p offn vss vss sg13_lv_nmos w=5u l=0.3u ng=2            ; same current out of the pMOS gate
+xn5 lo_x lo_x_n foot5 vss sg13_lv_nmos w=22u l=0.13u ng=12         ; drivers' 87 um of gate and the wire at fanout 1.6
+xe5 foot5 ena vss vss sg13_lv_nmos w=88u l=0.13u ng=22             ; four times xn5
+xp5 lo_x lo_x_p vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=18         ; 1.6x the nMOS
+xk5 lo_x ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                ; holds lo_x high asleep, drivers static
 
 * WIRE
-cwire_lo_x lo_x vss 20f                                     ; wire estimate, route from the taper to both drivers
+cwire_lo_x lo_x vss 20f                                            ; wire estimate, route from the chain to both drivers
 .ends cutring_lo_chain
