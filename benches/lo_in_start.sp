@@ -60,6 +60,7 @@ let npts = length(time)
 let index = vector(npts) + 1
 let tend = time[nwin,npts-1]
 let settled = tend gt 180e-9
+
 * LO_X CYCLES
 * lo_x must cross vdd/2 upwards once per LO period over the last 20 ns (116 periods), or the stage is
 * given no start-up time.

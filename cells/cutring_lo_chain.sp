@@ -77,7 +77,7 @@ xrn4 drv2 drv2_n vss rppd w=0.5u l=14.75u b=0                      ; 7.8 kohm, 0
 xrp4 drv2_p drv2 vss rppd w=0.5u l=14.75u b=0                      ; same value as xrn4
 xsrc4 drv2_n offp vdd vdd sg13_lv_pmos w=6.4u l=0.3u ng=2          ; offset current for 7.8 kohm
 xsnk4 drv2_p offn vss vss sg13_lv_nmos w=3.2u l=0.3u ng=2          ; same current out of the pMOS gate
-xn4 drv2 drv2_n foot4 vss sg13_lv_nmos w=14u l=0.13u ng=8          ; fanout 1.75, what slow_hot allows
+xn4 drv2 drv2_n foot4 vss sg13_lv_nmos w=14u l=0.13u ng=8          ; fanout 1.6 from stage 3
 xe4 foot4 ena vss vss sg13_lv_nmos w=56u l=0.13u ng=14             ; four times xn4
 xp4 drv2 drv2_p vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=12         ; 1.6x the nMOS
 xk4 drv2 ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1              ; holds the output high asleep
@@ -89,7 +89,7 @@ xrn5 lo_x lo_x_n vss rppd w=0.5u l=9.3u b=0                        ; 5 kohm, 0.7
 xrp5 lo_x_p lo_x vss rppd w=0.5u l=9.3u b=0                        ; same value as xrn5
 xsrc5 lo_x_n offp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2           ; offset current for 5 kohm
 xsnk5 lo_x_p offn vss vss sg13_lv_nmos w=5u l=0.3u ng=2            ; same current out of the pMOS gate
-xn5 lo_x lo_x_n foot5 vss sg13_lv_nmos w=22u l=0.13u ng=12         ; drivers' 87 um of gate and the wire at fanout 1.6
+xn5 lo_x lo_x_n foot5 vss sg13_lv_nmos w=22u l=0.13u ng=12         ; fanout 1.75 into the drivers and wire, what slow_hot allows
 xe5 foot5 ena vss vss sg13_lv_nmos w=88u l=0.13u ng=22             ; four times xn5
 xp5 lo_x lo_x_p vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=18         ; 1.6x the nMOS
 xk5 lo_x ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                ; holds lo_x high asleep, drivers static

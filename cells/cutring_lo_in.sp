@@ -16,11 +16,11 @@ xsrc in_n offp vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=2            ; offset curre
 xsnk in_p offn vss vss sg13_lv_nmos w=3.6u l=0.3u ng=2             ; same current out of the pMOS gate
 
 * INVERTER
-xmn lo_i in_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6              ; about 0.5 mA at tt, gain set by the first chain stage's load
+xmn lo_i in_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6              ; 0.6 mA class-A at tt, under the 0.8 mA budget
 xmp lo_i in_p rail vdd sg13_lv_pmos w=19.2u l=0.13u ng=10          ; 1.6x the nMOS as in the chain
 
 * HEADER AND SLEEP
-xmh rail enb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12              ; drops about 20 mV at the class-A current
+xmh rail enb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12              ; drops about 30 mV with the LO running at tt
 xcrail rail vss cap_cmim w=12u l=12u                               ; 0.22 pF carries the rail through each LO cycle's current peak
 xmpd lo_i enb vss vss sg13_lv_nmos w=8u l=0.13u ng=2               ; holds lo_i still against the LO coupled through the gates asleep
 xen_n en enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1              ; local enable for the park devices
