@@ -68,9 +68,38 @@ No LO square at ss and 1.08 V
   At slow_cold and slow_hot lo_x toggled 2 to 3 times in 20 LO periods, even at +3 dBm, and the whole macro gave
   -46 dB at slow_cold. At ss and 1.08 V the two thresholds nearly fill the supply, so an inverter biased at
   mid-rail has both devices near threshold and less than unity gain at 5.8 GHz with a fanout-1 load. The input
-  stage's gain there is 1.28 against the plan's 4. Two changes follow. The core's switches and drivers were cut
-  to three quarters (nMOS 18 um, pMOS 45 um), which lightens lo_x, and the chain's first stages are inverters
-  biased at a fixed current rather than at mid-rail.
+  stage's gain there is 1.28 against the plan's 4. The core's drivers were cut to three quarters, which
+  lightens lo_x, and every stage of the LO path became a split-gate inverter (next entries).
+
+Fixed-current stages pulled the duty
+  Stages whose pMOS took a fixed current and whose nMOS was biased from the output mean amplified at
+  slow_cold, but with large inputs they pulled the duty to 60 to 80 % or stuck, and current-biased gates
+  settled over tens of ns. Both gates are now AC-coupled on their own and returned to the stage's own
+  output, so each stage slices at its input's mean and the duty holds at 49 to 51 % with no loop. An offset
+  current through each gate's rppd lifts the nMOS gate and lowers the pMOS gate, so both devices are above
+  threshold at the crossing.
+
+A fixed offset cost power at tt
+  The offset reference subtracts the current of an nMOS and pMOS diode stack across the supply, which gives
+  about 0.26 V of offset at slow_cold, 0.14 V at tt and none at ff.
+
+lo_i moved 0.25 V asleep
+  The LO still arrives in sleep and coupled through the input devices' gate-drain capacitance. The sleep
+  pull-down on lo_i went from 1 to 8 um.
+
+Input-stage class-A current 0.8 mA
+  The first split-gate input stage drew 0.796 mA at tt. Its offset reference now subtracts the whole stack
+  current, and it draws 0.59 mA.
+
+Input-stage gain at slow_cold
+  The plan asked for a gain of 4 at 5.8 GHz at slow_cold. The split-gate input stage reaches 2.72 at -6 dBm
+  within the 0.8 mA class-A limit. The chain's stages make up the rest, and the -6 dBm row is met at slow_cold
+  (lodrive bench).
+
+Switch quad at three quarters lost gain at slow_hot
+  With 18 and 45 um switches the core gave -10.0 dB at slow_hot from a sharp lo_x against -9.5 dB with 24 and
+  60 um. The switches and coupling capacitors are back at full size while the drivers stay at three quarters,
+  so lo_x's load is unchanged.
 
 Whole macro
 -----------

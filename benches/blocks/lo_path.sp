@@ -28,21 +28,21 @@ xchain lo_i ena lo_x vdd_chain 0 cutring_lo_chain
 
 * DRIVER LOADS
 * The core's drivers with their coupling caps into kit gates of the switch pairs' size
-* (0.12 pF behind Ccn, 0.26 pF behind Ccp at tt), biased as the core biases them.
+* (0.13 pF behind Ccn, 0.30 pF behind Ccp at tt), biased as the core biases them.
 vcm cm 0 {vdd/2}
 vbn bn 0 {min(vdd/2+0.45, vdd-0.05)}
 vbp bp 0 {max(vdd/2-0.45, 0.05)}
 xdrvn_n dn lo_x 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=2
 xdrvn_p dn lo_x vdd_drv vdd_drv sg13_lv_pmos w=19u l=0.13u ng=5
-xccn gn dn cap_cmim w=16.4u l=16.4u
-xgn1 cm gn cm 0 sg13_lv_nmos w=57u l=0.13u ng=12
-xgn2 cm gn cm 0 sg13_lv_nmos w=57u l=0.13u ng=12
+xccn gn dn cap_cmim w=19u l=19u
+xgn1 cm gn cm 0 sg13_lv_nmos w=62u l=0.13u ng=12
+xgn2 cm gn cm 0 sg13_lv_nmos w=62u l=0.13u ng=12
 xrbn bn gn 0 rppd w=0.5u l=1.6u b=0
 xdrvp_n dp lo_x 0 0 sg13_lv_nmos w=17u l=0.13u ng=4
 xdrvp_p dp lo_x vdd_drv vdd_drv sg13_lv_pmos w=43u l=0.13u ng=10
-xccp gp dp cap_cmim w=25u l=25u
-xgp1 cm gp cm vdd_drv sg13_lv_pmos w=128u l=0.13u ng=26
-xgp2 cm gp cm vdd_drv sg13_lv_pmos w=128u l=0.13u ng=26
+xccp gp dp cap_cmim w=29u l=29u
+xgp1 cm gp cm vdd_drv sg13_lv_pmos w=148u l=0.13u ng=30
+xgp2 cm gp cm vdd_drv sg13_lv_pmos w=148u l=0.13u ng=30
 xrbp bp gp 0 rppd w=0.5u l=1.6u b=0
 
 .control
