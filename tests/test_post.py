@@ -10,19 +10,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from waveforms import write_wrdata
+
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "post"
 STEP = 1e-12
 TWO_PI = 2 * np.pi
 USB, LSB, LO, BB = 5.95e9, 5.65e9, 5.8e9, 150e6
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as stream:
-        stream.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        np.savetxt(stream, data, fmt="% .8e", delimiter=" ")
 
 
 def run(script, folder, *options, vdd="1.2"):

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from waveforms import write_wrdata
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches" / "post"))
@@ -25,14 +27,6 @@ def record_from(start, stop, **signals):
 
 def cosine(amplitude, frequency, phase=0.0):
     return lambda time: amplitude * np.cos(2 * np.pi * frequency * time + phase)
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as stream:
-        stream.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        np.savetxt(stream, data, fmt="% .8e", delimiter=" ")
 
 
 # KNOWN TONES
