@@ -45,4 +45,33 @@ slow_hot moved by 0.02 dB, at a third of the CPU time.
 CPU time
 --------
 
-CPU_TIME_TABLE
+The CPU time of each run, from the run folders of the ``signoff run`` made by .ci/run on commit 764f45d (wall time of
+each ngspice process, which runs on one core). The whole run took 124 CPU minutes and 17 minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU time a run
+   * - mixer
+     - 5 corners and 20 mismatch samples at tt
+     - 57 to 62 s
+   * - lodrive
+     - slow_cold (two transients)
+     - 115 s
+   * - compression
+     - 5 corners (eight transients each)
+     - 493 to 531 s
+   * - sleep
+     - fast_hot
+     - 61 s
+   * - burst
+     - 5 corners (340 ns and the 50 ns reference)
+     - 452 to 467 s
+   * - lo_in_loop
+     - 5 corners
+     - 1 s
+   * - lo_in_start
+     - 5 corners
+     - 176 to 189 s
