@@ -10,8 +10,9 @@ Core
 
 The two drivers drv_n and drv_p both take lo_x, so the nMOS and pMOS gates move in the same phase. Each drives
 its gate pair through a cap_cmim of about four times the gate load (k near 0.8), and a 1 kohm rppd returns each
-gate network to its bias (vbn or vbp), which gives 0.7 ns and 1.6 ns of settling. The switches are 24 um
-(nMOS) and 60 um (pMOS), so Ron_p / Ron_n is 0.94 at tt and 0.83 at slow_cold with the measured gate levels.
+gate network to its bias (vbn or vbp), sized for time constants of about 0.7 ns and 1.6 ns. The switches are
+24 um (nMOS) and 60 um (pMOS). In a first-cut core run with ideal bias sources, Ron_p / Ron_n came to 0.94 at tt
+and 0.83 at slow_cold at the gate levels of that run; no committed bench measures the balance yet.
 The drivers are three quarters of the first cut, which keeps lo_x's load within what the chain can drive at ss.
 The buffer is a 96 um pair on a 7 mA tail with 125 ohm rppd loads, coupled from the mixer nodes through
 1.35 pF.

@@ -2,8 +2,9 @@ Settling of the mixer bench
 ===========================
 
 Review finding R4 showed that the gate networks could still be relaxing when the mixer bench takes its windows,
-so that gain and feedthrough would be read on a transient. The gate networks now settle with 0.7 ns (nMOS) and
-1.6 ns (pMOS), and the LO input stage's feedback nodes with 1.1 to 1.3 ns. To show that the bench reads a
+so that gain and feedthrough would be read on a transient. The gate networks are now sized for time constants
+of about 0.7 ns (nMOS) and 1.6 ns (pMOS), and the lo_in_loop bench reads 1.1 to 1.3 ns on the LO input stage's
+feedback nodes. To show that the bench reads a
 settled circuit, the mixer bench was run at slow_cold with the usual 10 ns of settling and again with 100 ns,
 at the nominal point and on three fixed mismatch seeds (``make settling``, which runs
 ``signoff sim signoff/cutring.toml mixer --corner slow_cold --samples 3`` without and with
