@@ -8,7 +8,7 @@ bench supply, the LO from a 50 ohm source, and the output through ideal 10 pF co
 differential resistor (with 1 Mohm from each side to ground, which gives the operating point a DC path).
 The baseband comes from a floating 100 ohm source in every bench but burst, whose source is AC-coupled with
 1 nF a side. Waveforms are written on a 1 ps grid and turned into figures by the scripts in benches/post/
-(see doc/tones.rst). The transient's internal step is held to 2 ps. Against a 1 ps step the mixer's gain at
+(see the note Tones and figures). The transient's internal step is held to 2 ps. Against a 1 ps step the mixer's gain at
 slow_hot moved by 0.02 dB, at a third of the CPU time.
 
 .. list-table::

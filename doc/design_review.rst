@@ -43,7 +43,7 @@ limit of the specification was eased for any of them.
      - major
      - Gate networks and the LO input stage's feedback node settle with 2 ns or less. The mixer bench refuses a
        figure when its two 20 ns windows differ by more than 0.05 dB.
-     - mixer bench two-window check at every corner; doc/settling.rst (slow_cold, 10 ns against 100 ns of
+     - mixer bench two-window check at every corner; the note Settling of the mixer bench (slow_cold, 10 ns against 100 ns of
        settling, three mismatch seeds)
    * - R5
      - The switches recharge the mixer nodes across the baseband port every half LO period, a load of
