@@ -38,7 +38,7 @@ Bias and baseband
 
 The tail is mirrored from iref through a low-voltage cascode whose cascode is one pair finger under vbuf, so the
 140:1 ratio holds at the tail's own drain voltage. vbn and vbp come from twenty-switch replicas stacked on vcm
-that carry one current, so only their threshold difference reaches vcm. vbuf is about 0.95 V rather than the
+that carry one current, so only their threshold difference reaches vcm. vbuf is 0.90 to 0.96 V over the corners (bias block bench, schematic) rather than the
 plan's 0.7 V, because the 96 um pair needs 0.68 V of gate-source voltage at 3.5 mA with its source at 0.25 V.
 
 The baseband network has 70 ohm rppd shunts to vcm and a 5 pF cap_cmim from each node to vss. The vcm divider
@@ -48,8 +48,9 @@ that an AC-coupled baseband driver stays charged.
 Budget against measurement
 --------------------------
 
-The gain budget of the plan gave -3.6 dB at tt on the schematic. The schematic gives about -6.9 dB at tt
-(mixer bench). Most of the difference is the buffer. The plan assumed Av = 1.4 from 2 x 3.5 mA, but the
-96 um pair gives gm of 30 mS at 3.5 mA, so Av is about 1.0 into 125 ohm in parallel with 50 ohm. A wider pair
-(144 um) or a larger Crf gained 0.2 dB or less at slow_hot, and a larger load resistor is held back by the
-drain headroom at slow_cold.
+The gain budget of the plan gave -3.6 dB at tt on the schematic. The mixer bench gives -6.93 dB at tt on the
+schematic, in the sign-off run whose results the README lists. Most of the difference is the buffer. The plan
+assumed Av = 1.4 from 2 x 3.5 mA, but the 96 um pair gives gm of 30 mS at 3.5 mA (a DC sweep of one device at
+tt), so Av is about 1.0 into 125 ohm in parallel with 50 ohm. In the core block bench at slow_hot (schematic,
+lo_x from 25 ohm with 25 ps edges, 18 and 45 um switches) a 144 um pair lost 0.3 dB and a 2.4 pF Crf gained
+0.2 dB, and a larger load resistor is held back by the drain headroom at slow_cold.

@@ -66,7 +66,7 @@ Duty reading hid a dead chain
 
 No LO square at ss and 1.08 V
   At slow_cold and slow_hot lo_x toggled 2 to 3 times in 20 LO periods, even at +3 dBm, and the whole macro gave
-  -46 dB at slow_cold. At ss and 1.08 V the two thresholds nearly fill the supply, so an inverter biased at
+  -46 dB at slow_cold (lodrive bench, schematic). At ss and 1.08 V the two thresholds nearly fill the supply, so an inverter biased at
   mid-rail has both devices near threshold and less than unity gain at 5.8 GHz with a fanout-1 load. The input
   stage's gain there is 1.28 against the plan's 4. The core's drivers were cut to three quarters, which
   lightens lo_x, and every stage of the LO path became a split-gate inverter (next entries).
@@ -97,8 +97,8 @@ Input-stage gain at slow_cold
   (lodrive bench).
 
 Switch quad at three quarters lost gain at slow_hot
-  With 18 and 45 um switches the core gave -10.0 dB at slow_hot from a sharp lo_x against -9.5 dB with 24 and
-  60 um. The switches and coupling capacitors are back at full size while the drivers stay at three quarters,
+  With 18 and 45 um switches the core gave -10.0 dB at slow_hot against -9.5 dB with 24 and 60 um (core block
+  bench, schematic, lo_x from 25 ohm with 25 ps edges). The switches and coupling capacitors are back at full size while the drivers stay at three quarters,
   so lo_x's load is unchanged.
 
 Whole macro
