@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import figures  # noqa: E402
+import modelfit  # noqa: E402
+import tones  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+SOURCE = ROOT / "model" / "cutring.va"
+NGSPICE_MINUTES = 20
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|measure .* failed|failed!|undefined parameter|can't evaluate|"
+                    r"unknown model|could not find")
+LO_STEP_S = 1.0 / (200 * 5.8e9)  # macro.sp and model.sp write 200 points an LO period
+
+
+class ModelError(figures.MeasurementError):
+    pass
+
+
+# RUNS
+
+def environment_path(name):
+    text = os.environ.get(name)
+    if not text:
+        raise ModelError(f"{name} is not set; this command runs under signoff")
+    return Path(text)
+
+
+def deck(template, includes, words=None):
+    """The template with its includes after the title line and its placeholder words named."""
+    title, _, rest = template.read_text().partition("\n")
+    for word, value in (words or {}).items():
+        if word not in rest:
+            raise ModelError(f"{template.name} has no {word}")
+        rest = rest.replace(word, str(value))
+    lines = "".join(f'.include "{path}"\n' for path in includes)
+    return f"{title}\n{lines}{rest}"
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=60 * NGSPICE_MINUTES)
+    except FileNotFoundError:
+        raise ModelError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: ngspice ran longer than {NGSPICE_MINUTES} minutes") from None
+    (folder / f"{name}.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise ModelError(f"{name}: ngspice stopped with status {done.returncode}, see {name}.log")
+    if error := ERRORS.search(done.stdout):
+        line = done.stdout[done.stdout.rfind("\n", 0, error.start()) + 1:done.stdout.find("\n", error.end())]
+        raise ModelError(f"{name}: ngspice: {line.strip()}")
+    return done.stdout
+
+
+def compile_model(folder):
+    target = folder / "cutring.osdi"
+    try:
+        done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=300)
+    except FileNotFoundError:
+        raise ModelError("openvaf is not on PATH") from None
+    (folder / "openvaf.log").write_text(done.stdout)
+    if done.returncode != 0 or not target.is_file():
+        raise ModelError(f"openvaf could not compile {SOURCE.name}, see openvaf.log")
+    return target
+
+
+def printed(text, names):
+    values = {}
+    for name, number in re.findall(r"(?m)^\s*([a-z]\w*) = (\S+)\s*$", text):
+        try:
+            values[name] = float(number)
+        except ValueError:
+            continue
+    if absent := [name for name in names if name not in values or not math.isfinite(values[name])]:
+        raise ModelError(f"ngspice printed no finite {' '.join(absent)}")
+    return values
+
+
+# FIT
+
+def fit(folder, stimulus, vdd, ports):
+    rout = ports["zout_re_ohm"]
+    if not rout > 0:
+        raise ModelError(f"output resistance {rout:.4g} ohm is not positive")
+
+    low, high = (tones.read_wrdata(folder / f"core_{level}.txt").require("out", "bbin", "ibb")
+                 .window(figures.SETTLE_S, figures.WINDOW_S) for level in ("low", "high"))
+    rin, cin = modelfit.input_port(low.tone("bbin", stimulus.baseband_hz), low.tone("ibb", stimulus.baseband_hz),
+                                   stimulus.baseband_hz)
+    if cin < 0:
+        raise ModelError(f"input capacitance {cin * 1e12:.4g} pF is negative")
+
+    gains = {}
+    for name, window in (("low", low), ("high", high)):
+        gains[name] = modelfit.conversion_gain(window.tone("out", stimulus.usb_hz),
+                                               window.tone("bbin", stimulus.baseband_hz),
+                                               rout, stimulus.usb_hz, load_ohm=stimulus.load_ohm)
+    peak = gains["low"] * abs(high.tone("bbin", stimulus.baseband_hz))
+    v_sat = modelfit.saturation(peak, gains["high"] / gains["low"])
+    if not math.isfinite(v_sat):
+        raise ModelError("the core shows no compression in its high-level run, so v_sat cannot be fitted")
+    a_ft = modelfit.feedthrough(low.tone("out", stimulus.lo_hz), rout, stimulus.lo_hz, load_ohm=stimulus.load_ohm)
+
+    wake = modelfit.wake_record(tones.read_wrdata(folder / "macro.txt", step=LO_STEP_S).require("out", "en"),
+                                stimulus, vdd)
+    tau_on, turn_on, rise_residual = modelfit.fit_rise(*modelfit.rise_envelope(wake, stimulus).points(),
+                                                          1 / stimulus.lo_hz)
+    tau_off, fall_residual = modelfit.fit_fall(*modelfit.fall_envelope(wake, stimulus).points(), turn_on,
+                                                1 / stimulus.lo_hz)
+
+    parameters = modelfit.Parameters(
+        rin=rin, cin=cin, k_lo=modelfit.commutation_slope(ports["lo_gain_at_flo"], vdd), gain=gains["low"],
+        v_sat=v_sat, a_ft=a_ft, rout=rout, tau_on=tau_on, tau_off=tau_off,
+        wake_threshold=turn_on.threshold, wake_width=turn_on.width)
+    return parameters, wake, {"rise_fit_residual": rise_residual, "fall_fit_residual": fall_residual,
+                              "core_compression_db": 20 * math.log10(gains["high"] / gains["low"])}
+
+
+# MAIN
+
+def main():
+    folder = environment_path("SIGNOFF_DIR")
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    parser = figures.argument_parser("Fits the Verilog-A model from block runs and compares it with the transistors.")
+    figures.add_vdd(parser)
+    args = parser.parse_args()
+    stimulus = figures.stimulus(args)
+    vdd = figures.supply(args)
+    osdi = compile_model(folder)
+
+    # BLOCK RUNS
+    cells = [header, netlist, ROOT / "cells" / "cutring.sp"]
+    ports = printed(simulate(folder, "ports", deck(DECKS / "ports.sp", cells)),
+                    ("lo_gain_at_flo", "zout_re_ohm", "zout_im_ohm"))
+    simulate(folder, "core", deck(DECKS / "core.sp", cells))
+    simulate(folder, "macro", deck(DECKS / "macro.sp", cells))
+
+    # FIT
+    parameters, wake, fit_figures = fit(folder, stimulus, vdd, ports)
+    card = folder / "model_parameters.inc"
+    card.write_text(f"* fitted by benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
+                    + parameters.spice())
+
+    # MODEL RUN
+    simulate(folder, "model", deck(DECKS / "model.sp", [header], {"MODEL_PARAMETERS": card, "MODEL_OSDI": osdi}))
+    model = modelfit.wake_record(tones.read_wrdata(folder / "model.txt", step=LO_STEP_S).require("out", "en"),
+                                 stimulus, vdd)
+
+    # COMPARISON
+    rise_error = modelfit.envelope_error(modelfit.rise_envelope(wake, stimulus),
+                                         modelfit.rise_envelope(model, stimulus))
+    fall_error = modelfit.envelope_error(modelfit.fall_envelope(wake, stimulus),
+                                         modelfit.fall_envelope(model, stimulus))
+    figures.report({
+        "gain_error_db": modelfit.gain_error_db(model.gain_db, wake.gain_db),
+        "gain_model_db": model.gain_db,
+        "gain_transistor_db": wake.gain_db,
+        "fall_envelope_error": fall_error,
+        "rise_envelope_error": rise_error,
+        **fit_figures,
+        "rin_ohm": parameters.rin,
+        "cin_pf": parameters.cin * 1e12,
+        "rout_ohm": parameters.rout,
+        "k_lo_per_v": parameters.k_lo,
+        "conversion_gain": parameters.gain,
+        "v_sat_v": parameters.v_sat,
+        "a_ft_mv": parameters.a_ft * 1e3,
+        "tau_on_ns": parameters.tau_on * 1e9,
+        "tau_off_ns": parameters.tau_off * 1e9,
+        "wake_threshold": parameters.wake_threshold,
+        "wake_width": parameters.wake_width,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tones.WaveformError, figures.MeasurementError) as error:
+        print(f"{Path(sys.argv[0]).name}: error: {error}", file=sys.stderr)
+        sys.exit(1)
