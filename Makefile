@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup setup-test layout extract layout-png coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks clean
+.PHONY: all setup setup-test layout extract layout-png coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks flow clean
 
 all: mixer
 
@@ -75,6 +75,11 @@ coupling_sweep:
 mismatch: extract
 	signoff sim $(CONFIG) mixer --corner slow_hot -j 6
 	$(PYTHON) doc/mismatch.py --command "signoff sim $(CONFIG) mixer --corner slow_hot -j 6"
+
+# SEQUENCER FLOW
+# cutring_ctrl through the stock OpenROAD flow, from a clean build/flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
