@@ -19,9 +19,10 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
 # The core is far larger than eight flops need, because IHP's power ring wants a core of
-# at least 100 um with 20 um between the core and the die edge.
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+# at least 100 um with 20 um between the core and the die edge. The floorplan snaps the
+# core inwards to the site and row grid, to 104.64 x 102.06 um from (20.16, 22.68).
+export DIE_AREA = 0 0 145 145
+export CORE_AREA = 20 20 125 125
 export PLACE_DENSITY = 0.6
 
 # CLOCK TREE
