@@ -93,8 +93,8 @@ Margin for extraction).
 ## Tools
 
 The project needs these on the machine: ngspice (45), KLayout with its Python module, the IHP SG13G2 kit under
-`$PDK_ROOT`, GNU make, Python 3 with numpy, and `signoff`, the sign-off command installed on the machine
-(`signoff help`). signoff supplies the kit's models and the corners, extracts the drawn core and checks its DRC
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, GNU make, Python 3 with
+numpy, and `signoff`, the sign-off command installed on the machine (`signoff help`). signoff supplies the kit's models and the corners, extracts the drawn core and checks its DRC
 and LVS, runs every bench at every corner with the fixed-seed mismatch run, and holds each figure to the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, `signoff/pending`.
@@ -108,7 +108,8 @@ make test           # tests: set-up with pytest and matplotlib, the GDS, the ton
 ```
 
 `make bench BENCH=burst CORNER=slow_cold` runs one bench at one corner, `make blocks` the block benches, and
-`make layout-png` redraws doc/core_layout.png. The records that CI does not run are make targets:
+`make layout-png` redraws doc/core_layout.png, and `make flow` takes the wake sequencer through the stock
+OpenROAD flow into build/flow (doc/sequencer_flow.rst). The records that CI does not run are make targets:
 `make coupling` (LO coupling to each half, read from the extracted core), `make coupling_sweep` (lo_ft against a
 one-sided coupling capacitor), `make mismatch` (the mixer at slow_hot over the 20 seeds) and `make settling`.
 Runs land in `build/`, which is never committed.
@@ -121,6 +122,7 @@ Runs land in `build/`, which is never committed.
 | layout/ | core.py draws cutring_core with klayout.db, png.py draws its picture |
 | benches/ | ngspice decks of the specification rows, the shared fixture, the loop bench's command, block benches in blocks/ |
 | benches/post/ | the tone code and the scripts that turn waveforms and the extraction into figures |
+| flow/ | the OpenROAD flow script of the wake sequencer, its configuration and its SDC |
 | signoff/ | the configurations, the locked rows and the pending list |
 | tests/ | tests of the measurement code with their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes, design review, design failures, bench notes, records and plots |

@@ -33,3 +33,16 @@ with nets swapped, values doubled or cards split are made by tests/test_coupling
 | file | content | expected |
 |---|---|---|
 | fingers.spice | two nMOS fingers in parallel, one with drain and source swapped, a third of another length, two pMOS fingers on a continued card, a MIM and two capacitors | merged by tests/test_merge.py |
+
+The timing reports are typed in the layout of OpenSTA's `report_checks -digits 4` and the route files in that of
+the OpenROAD flow's 5_2_route.log and 5_route_drc.rpt. Truncated, relabelled and garbled variants are made by
+tests/test_ctrl_flow.py at run time.
+
+| file | content | expected |
+|---|---|---|
+| sta_setup.rpt | three max paths (recovery, output, max delay from rst_n), the output path violated at -0.9260 ns | read, worst -0.9260 ns |
+| sta_hold.rpt | three min paths (removal, register, output), worst 0.1039 ns at en$_DFF_PN0_ | read, worst 0.1039 ns |
+| route_clean.log | two router iterations with 2 and then 0 violations, and the completion line | 0 violations |
+| route_three.log | two router iterations with 5 and then 3 violations | 3 violations with drc_three.rpt |
+| drc_three.rpt | three violations, each with its srcs and bbox lines | read |
+| drc_garbled.rpt | drc_three.rpt with a letter O in a bbox coordinate on line 6 | refused |
