@@ -99,22 +99,20 @@ def fit(folder, stimulus, vdd, ports):
     if not rout > 0:
         raise ModelError(f"output resistance {rout:.4g} ohm is not positive")
 
-    low, high = (tones.read_wrdata(folder / f"core_{level}.txt").require("out", "bbin", "ibb")
-                 .window(figures.SETTLE_S, figures.WINDOW_S) for level in ("low", "high"))
+    low, high, top = (tones.read_wrdata(folder / f"core_{level}.txt").require("out", "bbin", "ibb")
+                      .window(figures.SETTLE_S, figures.WINDOW_S) for level in ("low", "high", "top"))
     rin, cin = modelfit.input_port(low.tone("bbin", stimulus.baseband_hz), low.tone("ibb", stimulus.baseband_hz),
                                    stimulus.baseband_hz)
     if cin < 0:
         raise ModelError(f"input capacitance {cin * 1e12:.4g} pF is negative")
 
     gains = {}
-    for name, window in (("low", low), ("high", high)):
+    for name, window in (("low", low), ("high", high), ("top", top)):
         gains[name] = modelfit.conversion_gain(window.tone("out", stimulus.usb_hz),
                                                window.tone("bbin", stimulus.baseband_hz),
                                                rout, stimulus.usb_hz, load_ohm=stimulus.load_ohm)
-    peak = gains["low"] * abs(high.tone("bbin", stimulus.baseband_hz))
-    v_sat = modelfit.saturation(peak, gains["high"] / gains["low"])
-    if not math.isfinite(v_sat):
-        raise ModelError("the core shows no compression in its high-level run, so v_sat cannot be fitted")
+    v_sat, p_rapp = modelfit.rapp_fit([(gains["low"] * abs(window.tone("bbin", stimulus.baseband_hz)),
+                                        gains[name] / gains["low"]) for name, window in (("high", high), ("top", top))])
     a_ft = modelfit.feedthrough(low.tone("out", stimulus.lo_hz), rout, stimulus.lo_hz, load_ohm=stimulus.load_ohm)
 
     wake = modelfit.wake_record(tones.read_wrdata(folder / "macro.txt", step=LO_STEP_S).require("out", "en"),
@@ -126,10 +124,11 @@ def fit(folder, stimulus, vdd, ports):
 
     parameters = modelfit.Parameters(
         rin=rin, cin=cin, k_lo=modelfit.commutation_slope(ports["lo_gain_at_flo"], vdd), gain=gains["low"],
-        v_sat=v_sat, a_ft=a_ft, rout=rout, tau_on=tau_on, tau_off=tau_off,
+        v_sat=v_sat, p_rapp=p_rapp, a_ft=a_ft, rout=rout, tau_on=tau_on, tau_off=tau_off,
         wake_threshold=turn_on.threshold, wake_width=turn_on.width)
     return parameters, wake, {"rise_fit_residual": rise_residual, "fall_fit_residual": fall_residual,
-                              "core_compression_db": 20 * math.log10(gains["high"] / gains["low"])}
+                              "core_compression_db": 20 * math.log10(gains["high"] / gains["low"]),
+                              "core_compression_top_db": 20 * math.log10(gains["top"] / gains["low"])}
 
 
 # MAIN
@@ -181,6 +180,7 @@ def main():
         "k_lo_per_v": parameters.k_lo,
         "conversion_gain": parameters.gain,
         "v_sat_v": parameters.v_sat,
+        "p_rapp": parameters.p_rapp,
         "a_ft_mv": parameters.a_ft * 1e3,
         "tau_on_ns": parameters.tau_on * 1e9,
         "tau_off_ns": parameters.tau_off * 1e9,

@@ -87,6 +87,20 @@ def test_saturation_of_no_compression_is_infinite_and_bad_input_fails():
         modelfit.saturation(0.5, 1e-6)
 
 
+@pytest.mark.parametrize("v_sat, p", [(0.3, 1.0), (0.5, 2.5)])
+def test_rapp_fit_recovers_saturation_and_smoothness_in_either_order(v_sat, p):
+    levels = [(peak, modelfit.rapp_ratio(peak, v_sat, p)) for peak in (0.6 * v_sat, 1.4 * v_sat)]
+    for pairs in (levels, levels[::-1]):
+        fitted_v_sat, fitted_p = modelfit.rapp_fit(pairs)
+        assert fitted_v_sat == pytest.approx(v_sat, rel=1e-4)
+        assert fitted_p == pytest.approx(p, rel=1e-4)
+
+
+def test_rapp_fit_refuses_levels_that_do_not_compress_further():
+    with pytest.raises(modelfit.FitError):
+        modelfit.rapp_fit([(0.2, 0.9), (0.5, 0.95)])
+
+
 # ENVELOPES
 
 TURN_ON = modelfit.TurnOn(0.5, 0.04)
@@ -204,7 +218,7 @@ def test_gain_error_refuses_a_missing_gain():
 
 
 def test_parameter_card_names_every_parameter():
-    card = modelfit.Parameters(rin=400, cin=2e-12, k_lo=25, gain=1.2, v_sat=0.5, a_ft=1e-3, rout=45,
+    card = modelfit.Parameters(rin=400, cin=2e-12, k_lo=25, gain=1.2, v_sat=0.5, p_rapp=2, a_ft=1e-3, rout=45,
                                tau_on=5e-9, tau_off=2e-10, wake_threshold=0.55, wake_width=0.04).spice()
     assert card.startswith(".model cutring_fitted cutring_model ")
     for name in ("rin=400", "cin=2e-12", "k_lo=25", "gain=1.2", "v_sat=0.5", "a_ft=0.001", "rout=45",

@@ -53,7 +53,7 @@ linearize out bbin ibb
 wrdata core_low.txt out bbin ibb
 destroy all
 
-* NEAR COMPRESSION
+* NEAR COMPRESSION AND PAST IT
 alterparam pin_dbm=-5
 reset
 tran 1p 30n 10n 2p
@@ -62,5 +62,15 @@ let bbin = v(bbp) - v(bbn)
 let ibb = (v(bb_s1) - v(bbp)) / 50
 linearize out bbin ibb
 wrdata core_high.txt out bbin ibb
+destroy all
+
+alterparam pin_dbm=1
+reset
+tran 1p 30n 10n 2p
+let out = v(outp) - v(outn)
+let bbin = v(bbp) - v(bbn)
+let ibb = (v(bb_s1) - v(bbp)) / 50
+linearize out bbin ibb
+wrdata core_top.txt out bbin ibb
 .endc
 .end

@@ -10,6 +10,7 @@ RAPP_P = 2.0
 SQUARE_USB = 2.0 / math.pi        # USB per baseband volt of a +-1 square commutation
 SQUARE_FUNDAMENTAL = 4.0 / math.pi
 VSAT_RANGE_V = (1e-3, 1e3)
+RAPP_P_RANGE = (0.2, 20.0)
 UNCOMPRESSED = 0.9999             # a ratio above this has no compression to fit
 TAU_RANGE_S = (1e-12, 200e-9)
 ENVELOPE_MASK = 0.5               # share of the largest settled response where the envelope is read
@@ -30,6 +31,7 @@ class Parameters:
     k_lo: float      # 1/V
     gain: float      # V/V open circuit
     v_sat: float     # V
+    p_rapp: float
     a_ft: float      # V
     rout: float      # ohm
     tau_on: float    # s
@@ -39,7 +41,7 @@ class Parameters:
 
     def spice(self, model="cutring_fitted"):
         values = " ".join(f"{name}={getattr(self, name):.6g}" for name in self.__dataclass_fields__)
-        return f".model {model} cutring_model {values} p_rapp={RAPP_P:g}\n"
+        return f".model {model} cutring_model {values}\n"
 
 
 # PORTS
@@ -104,13 +106,40 @@ def saturation(peak, ratio, p=RAPP_P):
     low, high = (math.log(value) for value in VSAT_RANGE_V)
     if rapp_ratio(peak, math.exp(low), p) > ratio:
         raise FitError(f"compression ratio {ratio:.4g} is beyond the Rapp curve's reach")
-    for _ in range(200):
+    for _ in range(60):
         middle = 0.5 * (low + high)
         if rapp_ratio(peak, math.exp(middle), p) < ratio:
             low = middle
         else:
             high = middle
     return math.exp(0.5 * (low + high))
+
+
+def rapp_fit(levels):
+    """Saturation and smoothness that reproduce two compression ratios, from (open-circuit peak, ratio) pairs.
+
+    For each smoothness the first pair fixes the saturation, and the smoothness is then bisected until the
+    second pair's ratio is met. A larger smoothness gives a sharper knee, so less compression short of it.
+    """
+    (first_peak, first_ratio), (second_peak, second_ratio) = sorted(levels)
+    if not first_peak < second_peak or not second_ratio < first_ratio:
+        raise FitError("the higher level must be compressed more than the lower one")
+
+    def miss(log_p):
+        p = math.exp(log_p)
+        return rapp_ratio(second_peak, saturation(first_peak, first_ratio, p), p) - second_ratio
+
+    low, high = (math.log(value) for value in RAPP_P_RANGE)
+    if miss(low) * miss(high) > 0:
+        raise FitError("no Rapp smoothness within the range reproduces both compression levels")
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if miss(middle) * miss(low) > 0:
+            low = middle
+        else:
+            high = middle
+    p = math.exp(0.5 * (low + high))
+    return saturation(first_peak, first_ratio, p), p
 
 
 # ENVELOPES
