@@ -85,16 +85,18 @@ the plan, the circuit or the benches, and no limit of the specification was ease
      - The model's wake node would fall as slowly as it rises, while the transistors stop the LO within a few gate
        delays when en falls, so the model's burst spectra would be wrong on the falling edge.
      - major
-     - The model gets a separate turn-off time fitted from a transistor run with en falling, and its falling
-       envelope is compared with that run.
-     - not built yet; listed in signoff/pending with the model
+     - The model's wake node has a turn-off time of its own, fitted from the whole macro put to sleep with
+       the tone running, and its falling envelope is compared with that run LO period by LO period.
+     - model bench at every corner: tau_on_ns, tau_off_ns and fall_envelope_error (0.06 to 0.27 of the
+       settled level, printed, no limit); tests of the fit with known rising and falling time constants
    * - S4
      - The model agreement row has only an upper limit. A signed error (model less transistors) of -6 dB would
        pass.
      - major
      - gain_error_db is the absolute difference between model and transistor gain in dB, tested with the model
        both too high and too low.
-     - not built yet; listed in signoff/pending with the model
+     - model_gain at every corner (0.59 dB worst, slow_hot); test_modelfit with the model 0.8 dB high and
+       0.8 dB low
    * - A1
      - With extraction-sized loads added to the schematic at slow_hot, the gain fell from -10.88 to -13.53 dB,
        because the LO drive was bandwidth-limited (lo_x 0.08 to 0.98 V, drv_n 0.30 to 0.97 V).

@@ -185,3 +185,19 @@ CI far over its time with the extracted core
   clamp in place of 10 um). signoff's notes give up
   to 20 % more gate capacitance for devices simulated finger by finger, which is where we place most of the
   difference. It was not traced further.
+
+Model wake node of two equal poles
+  The first model woke through two equal poles in cascade from en. The transistors' envelope at tt waits
+  about 7 ns (the LO chain and bias starting) and then rises in about 2 ns with a small overshoot, and the
+  best cascade missed it by 0.41 of the settled level. The wake node is now one pole whose level turns the
+  gain on through a smooth threshold, which misses by 0.05 at tt and 0.14 at worst (slow_hot).
+
+Rapp curve with a fixed smoothness
+  With the Rapp smoothness held at 2 the curve has no third-order term, so the model's two-tone products
+  grew at 5 dB for each dB of input and gave no intercept to speak of. A third core level (+1 dBm) now fits
+  the smoothness, which comes out at 1.2 to 1.3 at every corner.
+
+Envelopes compared on different periods
+  The model bench first masked each envelope where its own settled response was small, so the model's and
+  the transistors' envelopes were read on different LO periods and the comparison refused to run. Both are
+  now read on the periods where the transistors' settled response is large enough.

@@ -1,0 +1,132 @@
+Behavioural model
+=================
+
+model/cutring.va is a Verilog-A model of the macro for system runs, burst spectra and two-tone records.
+It is compiled with OpenVAF and loaded into ngspice with ``pre_osdi``. Its pins are those of the
+``cutring`` subcircuit less iref (vdd, vss, lo, bbp, bbn, rfp, rfn, en), and the supply pin only sets the
+enable threshold at vdd/2.
+
+Equations
+---------
+
+Each effect is one line of the model:
+
+- Baseband port: a differential resistance ``rin`` in parallel with ``cin``. With the 100 ohm source
+  these two set the baseband pole.
+- Commutation: ``c = tanh(k_lo * v(lo))``, with 50 ohm from lo to vss. The slope ``k_lo`` is twice the LO
+  path's small-signal gain over the supply, so the chain's output swings vdd/2 either side once it clips.
+- Conversion and compression: the product ``x = gain * c * v(bbp, bbn)`` passes a Rapp curve,
+  ``x / (1 + |x / v_sat|^(2 p))^(1 / 2p)``.
+- Feedthrough: ``a_ft * c`` is added to the open-circuit output.
+- Output: a Thevenin source of the compressed product plus feedthrough, times the wake level, behind a
+  differential resistance ``rout``.
+- Wake: an internal node follows en with ``tau_on`` when it rises and ``tau_off`` when it falls. The gain
+  turns on smoothly as the node passes ``wake_threshold``, with width ``wake_width``, scaled to be 0 at 0
+  and 1 at 1.
+
+The wake node has a turn-off time of its own because the transistors stop the LO within a few gate delays
+when en falls, far faster than the bias wakes. The rising envelope of the transistors is a delay of 6 to
+9 ns (the LO chain and bias starting) followed by a rise of about 2 ns, which a node with a threshold
+follows and a cascade of equal poles does not.
+
+The model contains no cross, timer, transition, idtmod or absdelay, since OpenVAF compiles them and gives
+wrong results.
+
+Fit
+---
+
+The model bench (``model`` in signoff/cutring.toml, benches/model.py) fits every parameter at the corner
+it runs at, from runs of the blocks through signoff's header and netlist, and the core is the extracted
+one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (benches/model/)
+     - What it gives
+   * - ports.sp, small signal at the operating point
+     - ``k_lo`` from the gain from lo to lo_x at 5.8 GHz; ``rout`` from the RF pins' impedance at 5.95 GHz
+       with the load removed
+   * - core.sp, the core with its bias and baseband blocks, lo_x from a 25 ps square, three levels
+     - ``rin`` and ``cin`` from the baseband port's voltage and current at 150 MHz; ``gain`` from the USB
+       over the port voltage at -15 dBm, with the load and ``rout`` divided out; ``a_ft`` from the LO tone;
+       ``v_sat`` and ``p`` from the compression at -5 and +1 dBm
+   * - macro.sp, the whole macro woken at 1 ns and put to sleep at 55 ns
+     - ``tau_on`` and ``wake_width`` from the rising envelope; ``tau_off`` from the falling one
+
+The conversion gain is taken with an ideal commutation from the core run, so the model's gain is a
+prediction and never a copy of the whole macro's. The macro run gives the envelopes' shapes only, each
+as a share of its own settled response, read LO period by LO period. ``wake_threshold`` is held at 0.5,
+because a delay and a rise time fix only two of the three wake parameters.
+
+Comparison
+----------
+
+The bench then runs the model in the macro's own fixture (the same kit inverter on en, the same LO and
+baseband sources and load) and prints:
+
+- gain_error_db, the absolute difference between the model's and the transistors' USB gain in the
+  20 ns window that ends 0.5 ns before en falls. It is held to 1 dB at every corner (model_gain).
+- fall_envelope_error and rise_envelope_error, the largest difference of the two envelopes over the LO
+  periods where the settled response can be read, as a share of the settled level. They are printed and
+  not held to a limit.
+
+.. list-table:: Model bench, every corner, extracted core (signoff sim signoff/cutring.toml model)
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (dB)
+     - Model (dB)
+     - gain_error_db
+     - rise error
+     - fall error
+     - tau_on (ns)
+     - tau_off (ns)
+   * - tt
+     - -5.81
+     - -5.81
+     - 0.00
+     - 0.05
+     - 0.12
+     - 13.4
+     - 0.46
+   * - slow_cold
+     - -5.65
+     - -5.50
+     - 0.15
+     - 0.11
+     - 0.27
+     - 20.2
+     - 0.69
+   * - slow_hot
+     - -8.44
+     - -7.85
+     - 0.59
+     - 0.14
+     - 0.23
+     - 17.5
+     - 0.73
+   * - fast_cold
+     - -5.36
+     - -5.42
+     - 0.06
+     - 0.08
+     - 0.06
+     - 11.0
+     - 0.47
+   * - fast_hot
+     - -6.55
+     - -6.58
+     - 0.02
+     - 0.11
+     - 0.07
+     - 11.3
+     - 0.46
+
+The model reads high at slow_hot because its gain comes from a core driven by a sharp square, while the
+chain's drivers reach only 78 and 87 % of the supply there. The fall error is largest at the slow corners,
+where the transistors' envelope drops in about one LO period and the model's first-order node needs two
+or three.
+
+The fitted cards of every corner are kept in model/params (make model-params writes them from the
+bench's own fit). The long records of doc/records.rst run on the tt card.
