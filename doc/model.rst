@@ -130,3 +130,42 @@ or three.
 
 The fitted cards of every corner are kept in model/params (make model-params writes them from the
 bench's own fit). The long records of doc/records.rst run on the tt card.
+
+Planted fault
+-------------
+
+tests/faults/lo_in_feedback_short.patch draws the LO input stage's feedback resistors a tenth as long as
+intended. The model bench on the patched copy (signoff sim signoff/cutring.toml model, extracted core)
+shows the model's LO slope following the weaker LO path, and the agreement row failing where the LO no
+longer switches the quad hard:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k_lo (1/V), clean
+     - k_lo (1/V), patched
+     - Transistors, patched (dB)
+     - Model, patched (dB)
+     - gain_error_db, patched
+   * - slow_cold
+     - 29.9
+     - 2.47
+     - -10.06
+     - -8.88
+     - 1.18
+   * - slow_hot
+     - 11.4
+     - 0.71
+     - -27.06
+     - -19.95
+     - 7.11
+   * - fast_cold
+     - 23.0
+     - 6.48
+     - -5.36
+     - -5.88
+     - 0.52
+
+The model follows the fall of the LO drive through k_lo alone, so it predicts part of the loss and not
+its whole. The sign-off run's fault check plants the same patch and expects model_gain to fail.
