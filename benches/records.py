@@ -199,7 +199,10 @@ def write_report(path, corner, command, lo_gains, compression_levels, compressed
               "", "Two tones", "---------", "",
               f"Two tones at {TWO_TONE_HZ[0] / 1e6:g} and {TWO_TONE_HZ[1] / 1e6:g} MHz, each at the available power"
               " given, read in a 200 ns window. The intercept is taken from the weaker upper-sideband tone and the"
-              " stronger third-order product.", "",
+              " stronger third-order product. The products grow at"
+              f" {(two_tone_rows[1][2] - two_tone_rows[0][2]) / (two_tone_rows[1][0] - two_tone_rows[0][0]):.2f} dB"
+              " for each dB of input between the two lowest levels, not 3, because the fitted Rapp smoothness is"
+              " not 1, so the intercept depends on the level it is read at.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - each tone (dBm)", "     - tone out (dBm)", "     - IM3 out (dBm)", "     - OIP3 (dBm)"]
     for level, tone, product, intercept in two_tone_rows:
