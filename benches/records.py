@@ -219,6 +219,7 @@ def write_report(path, corner, command, lo_gains, compression_levels, compressed
 
 
 def plot(folder, lo_gains, compression_levels, spectrum):
+    """gain_vs_lo.png and burst_spectrum.png, beside the report."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -229,7 +230,7 @@ def plot(folder, lo_gains, compression_levels, spectrum):
     axes.set_ylabel("USB gain (dB)")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "gain_vs_lo.png", dpi=90)
+    figure.savefig(folder / "gain_vs_lo.png", dpi=90)
     plt.close(figure)
 
     frequency, power = spectrum
@@ -240,7 +241,7 @@ def plot(folder, lo_gains, compression_levels, spectrum):
     axes.set_ylabel("power a bin (dBm)")
     axes.set_ylim(max(-160, float(np.max(power[inside])) - 120), float(np.max(power[inside])) + 5)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "burst_spectrum.png", dpi=90)
+    figure.savefig(folder / "burst_spectrum.png", dpi=90)
     plt.close(figure)
 
 
@@ -263,7 +264,7 @@ def main():
     command = f"python3 benches/records.py --corner {args.corner}"
     write_report(Path(args.report), args.corner, command, lo_gains, compression_levels, compressed, two_tone_rows,
                  spectrum)
-    plot(folder, lo_gains, compression_levels, spectrum)
+    plot(Path(args.report).parent, lo_gains, compression_levels, spectrum)
     print(f"wrote {args.report}")
 
 

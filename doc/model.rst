@@ -169,3 +169,18 @@ longer switches the quad hard:
 
 The model follows the fall of the LO drive through k_lo alone, so it predicts part of the loss and not
 its whole. The sign-off run's fault check plants the same patch and expects model_gain to fail.
+
+Limits of the model
+-------------------
+
+- Gain against LO power. A single tanh with the chain's small-signal slope rounds the commutation more
+  than six clipping stages do. At slow_cold the model loses 0.15 dB from +3 to -6 dBm of LO (slow_cold
+  card, ``python3 benches/records.py --corner slow_cold``), where the transistors lose 0.008 dB (lodrive
+  bench, extracted core). At tt the model loses 0.37 dB.
+- Compression. The model's output 1 dB compression point at tt is -10.71 dBm (doc/records.rst), against
+  -10.88 dBm from the transistors' compression bench on the extracted core. Both the saturation and the
+  smoothness come from the core's own compression at -5 and +1 dBm, so the agreement is a prediction.
+- Two tones. The fitted smoothness of 1.2 to 1.3 makes the third-order products grow at about 3.5 dB for each
+  dB of input, so the intercept depends on the level it is read at. No transistor two-tone run was made
+  to check them.
+- The model carries no noise, no supply current and no dependence on the iref pin.
