@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup setup-test layout extract layout-png coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks clean
+.PHONY: all setup setup-test layout extract layout-png coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed clean
 
 all: mixer
 
@@ -60,6 +60,18 @@ BLOCKS := bias bb lo_path core
 
 blocks:
 	@set -e; for block in $(BLOCKS); do signoff sim benches/blocks.toml $$block --corner $(CORNER); done
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings in benches/crossed.toml, outside CI. Every bench runs even
+# when one fails, and the target fails at the end.
+CROSSED := bias bb lo_path core core_lo_path lo_in_start lo_in_loop
+
+crossed: extract
+	@mkdir -p build/crossed
+	@status=0; for bench in $(CROSSED); do \
+	  signoff sim benches/crossed.toml $$bench -j 3 > build/crossed/$$bench.log 2>&1 || status=1; \
+	  cat build/crossed/$$bench.log; \
+	done; exit $$status
 
 # COUPLING
 # Coupling of the LO nets to each half, read from the drawn core's extraction
