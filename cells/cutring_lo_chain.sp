@@ -22,7 +22,7 @@ xref_o offn ref_m vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1            ; sources I0 
 xtrip_p trip trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1           ; pMOS diode of the stack, twice the nMOS
 xtrip_n trip trip trip_s vss sg13_lv_nmos w=1u l=0.13u ng=1        ; nMOS diode, minimum length as in the stages
 xtrip_sw trip_s ena vss vss sg13_lv_nmos w=2u l=0.13u ng=1         ; cuts the stack asleep, small drop
-xtrip_m offn trip vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1        ; subtracts 0.85 of the stack current
+xtrip_m offn trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1           ; subtracts the whole stack current
 xoff_d offn offn vss vss sg13_lv_nmos w=1u l=0.3u ng=1             ; remainder sets the offset sinks
 xoff_m offp offn vss vss sg13_lv_nmos w=1u l=0.3u ng=1             ; copies it for the pMOS side
 xoff_p offp offp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1             ; gate line of the offset sources
@@ -32,17 +32,18 @@ xrefm_park ref_m ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      ; keeps xref_
 
 * Stage sizing: the coupling caps are four times the gate they drive (1.6 fF/um) and the pMOS is 1.6 times
 * the nMOS. Each rppd gives about 0.35 ns with its nMOS coupling cap, because every stage's phase margin
-* rose as that time constant fell (43 deg for stage 1 at 0.7 ns, 66 deg at 0.35 ns, tt). The offset
+* rose as that time constant fell (43 deg for stage 1 at 0.7 ns, 66 deg at 0.35 ns, tt). Stage 1 has
+* 0.25 ns, because with 0.35 ns it fell to 56 deg at ss, -20 C and 1.32 V. The offset
 * devices are scaled to the rppd so that every stage gets the same offset voltage (about 0.25 V at
 * slow_cold). Half the offset in stages 4 and 5 cost 1.7 dB of gain at slow_hot.
 
 * STAGE 1
 xcn1 amp1_n lo_i cap_cmim w=3.6u l=3.6u                           ; 19 fF, light load on the input stage
 xcp1 amp1_p lo_i cap_cmim w=4.5u l=4.5u                           ; 31 fF for the pMOS gate
-xrn1 amp1 amp1_n vss rppd w=0.5u l=35u b=0                         ; 18 kohm, 0.35 ns with xcn1
-xrp1 amp1_p amp1 vss rppd w=0.5u l=35u b=0                         ; same value, so the offsets are equal
-xsrc1 amp1_n offp vdd vdd sg13_lv_pmos w=2.8u l=0.3u ng=1          ; offset current for 18 kohm
-xsnk1 amp1_p offn vss vss sg13_lv_nmos w=1.4u l=0.3u ng=1          ; same current out of the pMOS gate
+xrn1 amp1 amp1_n vss rppd w=0.5u l=25u b=0                         ; 13 kohm, 0.25 ns with xcn1, for margin at ss cold and 1.32 V
+xrp1 amp1_p amp1 vss rppd w=0.5u l=25u b=0                         ; same value, so the offsets are equal
+xsrc1 amp1_n offp vdd vdd sg13_lv_pmos w=3.9u l=0.3u ng=1          ; offset current for 13 kohm
+xsnk1 amp1_p offn vss vss sg13_lv_nmos w=1.95u l=0.3u ng=1         ; same current out of the pMOS gate
 xn1 amp1 amp1_n foot1 vss sg13_lv_nmos w=3u l=0.13u ng=2           ; smallest stage, loads lo_i lightly
 xe1 foot1 ena vss vss sg13_lv_nmos w=6u l=0.13u ng=4               ; twice xn1 so the gate costs little
 xp1 amp1 amp1_p vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4           ; 1.6x the nMOS
