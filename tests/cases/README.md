@@ -33,3 +33,17 @@ with nets swapped, values doubled or cards split are made by tests/test_coupling
 | file | content | expected |
 |---|---|---|
 | fingers.spice | two nMOS fingers in parallel, one with drain and source swapped, a third of another length, two pMOS fingers on a continued card, a MIM and two capacitors | merged by tests/test_merge.py |
+
+The sequencer's logs are typed by hand in the layout that the testbenches in benches/ctrl/ print. Variants
+with counts changed, lines dropped or names repeated are made by tests/test_ctrl_sim.py at run time.
+
+| file | content | expected |
+|---|---|---|
+| ctrl_sequence_clean.log | five passed checks and their summary at WAKE_CYCLES = 3 | no failure |
+| ctrl_sequence_failed.log | the same with held3_ready failed | one failure |
+| ctrl_sequence_truncated.log | cut inside the fourth check, no summary | refused |
+| ctrl_sequence_garbled.log | a letter O in place of the failure count | refused |
+| ctrl_reset_clean.log | reset summary with no unknown output | 0 |
+| ctrl_reset_unknown.log | reset summary with ready unknown | 1 |
+| ctrl_reset_truncated.log | cut inside the summary | refused |
+| ctrl_reset_garbled.log | x in place of a flag | refused |
