@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup setup-test layout extract layout-png coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks clean
+.PHONY: all setup setup-test layout extract layout-png rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks clean
 
 all: mixer
 
@@ -26,17 +26,25 @@ extract: layout
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py
 
+# WAKE SEQUENCER
+# The burst bench runs it through d_cosim. Icarus needs a timescale there, and the RTL carries none.
+rtl: build/rtl/cutring_ctrl.vvp
+
+build/rtl/cutring_ctrl.vvp: rtl/cutring_ctrl.sv benches/ctrl/timescale.f
+	@mkdir -p $(@D)
+	iverilog -g2012 -c benches/ctrl/timescale.f -s cutring_ctrl -o $@ rtl/cutring_ctrl.sv
+
 # MAIN JOB
 mixer: setup extract
 	signoff sim $(CONFIG) mixer --corner $(CORNER)
 
 # One bench at one corner, e.g. make bench BENCH=burst CORNER=slow_cold
-bench: extract
+bench: extract rtl
 	@test -n "$(BENCH)" || { echo "make bench needs BENCH=name" >&2; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
-test: setup-test extract tones signoff
+test: setup-test extract rtl tones signoff
 
 tones:
 	$(PYTHON) -m pytest -q tests

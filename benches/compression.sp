@@ -1,7 +1,7 @@
 cutring compression bench, baseband stepped up
 .include $ROOT/cells/cutring.sp
 .param fbb=150e6 flo=5.8e9 pin_dbm=-15 lo_dbm=3
-.param en_in0=0 en_in1=0 ten=1n
+.param en_in0=0 en_in1=0 ten=1n sequenced=0
 .include $ROOT/benches/fixture.sp
 
 * BASEBAND FROM A FLOATING 100 OHM SOURCE

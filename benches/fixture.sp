@@ -5,9 +5,12 @@ vdd_lo_in vdd_lo_in 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
 
 * ENABLE FROM A KIT INVERTER
-* en is the complement of en_in, which steps from en_in0 to en_in1 at ten.
+* en is the complement of en_in, which steps from en_in0 to en_in1 at ten. With sequenced=1 the bench
+* drives en_in from the wake sequencer instead.
 vdd_en vdd_en 0 {vdd}
+.if (sequenced == 0)
 ven en_in 0 pwl(0 {en_in0} {ten} {en_in0} {ten+20p} {en_in1})
+.endif
 xenp en en_in vdd_en vdd_en sg13_lv_pmos w=2u l=0.13u
 xenn en en_in 0 0 sg13_lv_nmos w=1u l=0.13u
 

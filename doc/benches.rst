@@ -1,10 +1,11 @@
 Benches
 =======
 
-Every bench but lo_in_loop is a plain ngspice deck under benches/ that signoff runs at each corner. The
-decks share one fixture (benches/fixture.sp) that feeds the macro as the chip would: four supply branches at
-the corner's supply, so each branch's current can be read, en from a kit inverter, iref from a kit pMOS mirror
-on its own bench supply, the LO from a 50 ohm source, and the output through ideal 10 pF coupling into a 100 ohm
+Every bench but lo_in_loop and ctrl_sim is a plain ngspice deck under benches/ that signoff runs at each
+corner. The decks share one fixture (benches/fixture.sp) that feeds the macro as the chip would: four supply
+branches at the corner's supply, so each branch's current can be read, en from a kit inverter (driven by a step,
+or by the wake sequencer in the burst bench), iref from a kit pMOS mirror on its own bench supply, the LO from
+a 50 ohm source, and the output through ideal 10 pF coupling into a 100 ohm
 differential resistor (with 1 Mohm from each side to ground, which gives the operating point a DC path).
 The mirror's devices are 80/2 um (W/L = 40), which puts their saturation voltage at 0.16 to 0.21 V over the
 corners, so the output stays saturated at the pin voltages the macro sets.
@@ -36,9 +37,10 @@ slow_hot moved by 0.02 dB, at a third of the CPU time.
      - en low with LO and baseband applied, 30 ns transient, currents averaged from 10 to 30 ns.
      - idd_ua (vdd and the iref source together)
    * - burst
-     - Operating point asleep, en rising at 20 ns, run to 340 ns, then the same bench in steady state with en
-       high as the settled reference.
-     - gain_db (last window), t_wake_ns
+     - Operating point asleep, the wake sequencer cutring_ctrl in Icarus (d_cosim) raising en at 125 ns, run
+       to 345 ns, then the same bench without the sequencer in steady state with en high as the settled
+       reference (see the note Wake sequencer).
+     - gain_db (last window), t_wake_ns, ready_after_en_ns, wake_margin_ns
    * - lo_in_loop
      - AC loop gain of each of the six self-biased LO stages in turn, with lo_x loaded by cutring_core
        (see below).
@@ -48,6 +50,10 @@ slow_hot moved by 0.02 dB, at a third of the CPU time.
      - Supply ramp on the LO input stage and the chain, lo_x loaded by cutring_core, LO applied.
      - t_start_ns, the latest settling time of lo_i, amp1, amp2, drv1, drv2 and lo_x, and
        t_settle_NODE_ns for each
+   * - ctrl_sim
+     - The sequencer's testbench and reset test in Icarus, once with no corners (see the note Wake
+       sequencer).
+     - failures, unknown_outputs
    * - core (signoff/cutring_core.toml)
      - The extracted core with the bias, baseband and LO path schematics around it as its stimulus, the LO
        through the LO path from 50 ohm, steady state as in the mixer bench.
@@ -233,6 +239,9 @@ cores, against the 30 minutes aimed at, and the runs together about 214 CPU minu
    * - burst
      - 5 corners (340 ns and the 50 ns reference)
      - 785 to 812 s
+   * - burst with the sequencer
+     - tt and slow_cold (345 ns and the 50 ns reference)
+     - 410 and 411 s, two at a time on a shared machine, where the step-driven deck took 352 to 437 s at tt
    * - lo_in_loop
      - 5 corners (six loops each)
      - 5 to 8 s

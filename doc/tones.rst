@@ -151,6 +151,16 @@ takes these as options.
    * -
      - t_wake_ns
      - wake-up time as defined above
+   * -
+     - ready_after_en_ns
+     - from the rising crossing of ``en`` through VDD / 2 to that of ``ready``, the sequencer's output
+   * -
+     - wake_margin_ns
+     - ready_after_en_ns less t_wake_ns
+
+``burst.py`` also reads the ngspice log (``run.log``) and refuses the run when d_cosim reports that Icarus
+found no program, that the ports do not match, or that the simulation could not be reused. d_cosim only warns
+in those cases and goes on with the sequencer's outputs stuck.
 
 ``compression.py`` takes ``--levels``, the available input powers in dBm of ``comp_1.txt`` to ``comp_N.txt``
 in that order, and holds every level to the two-window rule. A ``comp_N+1.txt`` with no level is refused. The

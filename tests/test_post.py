@@ -447,68 +447,112 @@ def test_compression_truncated_level_is_refused(levels_case, tmp_path, post):
 # BURST
 
 BURST_USB = 0.04
+RUN_LOG = "Override trtol to 7 for xspice 'A' devices\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
 
 
-def burst_columns(envelope, stop=150e-9, enable_at=20.0003e-9, enable_level=1.2):
+def edge(time, at, level=1.2):
+    return level * np.clip((time - at + 50e-12) / 100e-12, 0.0, 1.0)
+
+
+def burst_columns(envelope, stop=150e-9, enable_at=20.0003e-9, enable_level=1.2, ready_at=95.0003e-9):
     time = span(0.0, stop)
-    en = enable_level * np.clip((time - enable_at + 50e-12) / 100e-12, 0.0, 1.0)
     out = BURST_USB * envelope(time) * tone(1.0, USB, 0.3, time) + tone(0.002, LO, 0.0, time)
-    return {"time": time, "out": out, "en": en}
+    return {"time": time, "out": out, "en": edge(time, enable_at, enable_level), "ready": edge(time, ready_at)}
 
 
 def reference_columns(usb=BURST_USB, usb_second=None):
     return out_columns(usb, usb_second)
 
 
+def write_burst(folder, columns, reference=True, log=RUN_LOG):
+    write_wrdata(folder / "burst.txt", columns)
+    if reference:
+        write_wrdata(folder / "burst_ref.txt", reference_columns())
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
 def test_burst_figures(tmp_path, post):
     # last windows sit 0.05 dB under the reference, and windows from 79 ns on are within 1 dB
     scale = 10 ** (-0.05 / 20)
-    write_wrdata(tmp_path / "burst.txt", burst_columns(lambda time: scale * (time >= 80.68e-9)))
-    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    write_burst(tmp_path, burst_columns(lambda time: scale * (time >= 80.68e-9)))
     values = figures_of(post("burst.py", tmp_path))
     assert values["gain_ref_db"] == pytest.approx(gain(BURST_USB), abs=2e-4)
     assert values["gain_db"] == pytest.approx(gain(BURST_USB) - 0.05, abs=2e-4)
     assert values["t_wake_ns"] == pytest.approx(79.0, abs=2e-4)
+    assert values["ready_after_en_ns"] == pytest.approx(75.0, abs=2e-4)
+    assert values["wake_margin_ns"] == pytest.approx(-4.0, abs=2e-4)
+
+
+def test_burst_ready_is_timed_from_en(tmp_path, post):
+    write_burst(tmp_path, burst_columns(np.ones_like, enable_at=30.0003e-9, ready_at=80.0003e-9))
+    values = figures_of(post("burst.py", tmp_path))
+    assert values["t_wake_ns"] == pytest.approx(20.0, abs=2e-4)
+    assert values["ready_after_en_ns"] == pytest.approx(50.0, abs=2e-4)
+    assert values["wake_margin_ns"] == pytest.approx(30.0, abs=2e-4)
 
 
 def test_burst_slow_tail_is_refused(tmp_path, post):
     def envelope(time):
         return np.where(time < 40e-9, 0.0, 1.0 - 0.1 * np.exp(-(time - 40e-9) / 150e-9))
 
-    write_wrdata(tmp_path / "burst.txt", burst_columns(envelope))
-    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    write_burst(tmp_path, burst_columns(envelope))
     refused(post("burst.py", tmp_path), "did not settle")
 
 
 def test_burst_without_enable_edge_is_refused(tmp_path, post):
-    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9, enable_level=0.55))
-    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
-    refused(post("burst.py", tmp_path), "never rises through 0.6 V")
+    write_burst(tmp_path, burst_columns(np.ones_like, stop=60e-9, enable_level=0.55))
+    refused(post("burst.py", tmp_path), "enable never rises through 0.6 V")
+
+
+def test_burst_without_ready_edge_is_refused(tmp_path, post):
+    write_burst(tmp_path, burst_columns(np.ones_like, stop=60e-9, ready_at=70e-9))
+    refused(post("burst.py", tmp_path), "ready never rises through 0.6 V")
+
+
+def test_burst_without_ready_column_is_refused(tmp_path, post):
+    columns = burst_columns(np.ones_like, stop=60e-9)
+    del columns["ready"]
+    write_burst(tmp_path, columns)
+    refused(post("burst.py", tmp_path), "ready")
+
+
+@pytest.mark.parametrize("message", [
+    "/run/cosim1959: Unable to open input file.",
+    "Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.",
+    "This VVP simulation has already run and can not be reused",
+])
+def test_burst_with_sequencer_not_running_is_refused(tmp_path, post, message):
+    write_burst(tmp_path, burst_columns(np.ones_like, stop=120e-9), log=RUN_LOG + message + "\n")
+    refused(post("burst.py", tmp_path), "sequencer did not run in d_cosim: " + re.escape(message))
+
+
+def test_burst_without_ngspice_log_is_refused(tmp_path, post):
+    write_burst(tmp_path, burst_columns(np.ones_like, stop=120e-9), log=None)
+    refused(post("burst.py", tmp_path), "run.log: no such file")
 
 
 def test_burst_unsettled_reference_is_refused(tmp_path, post):
-    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9))
+    write_burst(tmp_path, burst_columns(np.ones_like, stop=60e-9), reference=False)
     write_wrdata(tmp_path / "burst_ref.txt", reference_columns(usb_second=BURST_USB * 1.01))
     refused(post("burst.py", tmp_path), "burst_ref.txt.*not settled")
 
 
 def test_burst_missing_reference_is_refused(tmp_path, post):
-    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9))
+    write_burst(tmp_path, burst_columns(np.ones_like, stop=60e-9), reference=False)
     refused(post("burst.py", tmp_path), "burst_ref.txt: no such file")
 
 
 def test_burst_cut_inside_a_row_is_refused(tmp_path, post):
-    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    write_burst(tmp_path, burst_columns(np.ones_like, stop=60e-9))
     path = tmp_path / "burst.txt"
-    write_wrdata(path, burst_columns(np.ones_like, stop=60e-9))
     text = path.read_text()
     path.write_text(text[:len(text) - 20])
-    refused(post("burst.py", tmp_path), "burst.txt: line .* fields, expected 3")
+    refused(post("burst.py", tmp_path), "burst.txt: line .* fields, expected 4")
 
 
 def test_burst_without_supply_is_refused(tmp_path, post):
-    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9))
-    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    write_burst(tmp_path, burst_columns(np.ones_like, stop=60e-9))
     refused(post("burst.py", tmp_path, vdd=None), "SIGNOFF_VDD")
 
 
@@ -535,8 +579,7 @@ def test_compression_runs_as_a_command(levels_case):
 
 
 def test_burst_runs_as_a_command(tmp_path):
-    write_wrdata(tmp_path / "burst.txt", burst_columns(np.ones_like, stop=60e-9))
-    write_wrdata(tmp_path / "burst_ref.txt", reference_columns())
+    write_burst(tmp_path, burst_columns(np.ones_like, stop=120e-9))
     values = figures_of(run("burst.py", tmp_path))
     assert values["t_wake_ns"] == pytest.approx(20.0, abs=2e-4)
     assert values["gain_db"] == pytest.approx(gain(BURST_USB), abs=2e-4)

@@ -1,7 +1,7 @@
 core gate stress, steady state at +3 dBm LO and through wake-up with the LO running
 .include $ROOT/cells/cutring.sp
 .param fbb=150e6 flo=5.8e9 pin_dbm=-15 lo_dbm=3
-.param en_in0={vdd} en_in1=0 ten=20n
+.param en_in0={vdd} en_in1=0 ten=20n sequenced=0
 .include $ROOT/benches/fixture.sp
 
 * BASEBAND FROM A FLOATING 100 OHM SOURCE

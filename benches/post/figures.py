@@ -223,12 +223,12 @@ def op1db_dbm(levels, compression_db=COMPRESSION_DB):
 
 # WAKE-UP
 
-def rising_crossing(time, values, level):
+def rising_crossing(time, values, level, what="enable"):
     values = np.asarray(values, dtype=float)
     above = values >= level
     rises = np.flatnonzero(~above[:-1] & above[1:])
     if rises.size == 0:
-        raise MeasurementError(f"enable never rises through {level:.4g} V")
+        raise MeasurementError(f"{what} never rises through {level:.4g} V")
     index = int(rises[0])
     fraction = (level - values[index]) / (values[index + 1] - values[index])
     return float(time[index] + fraction * (time[index + 1] - time[index]))

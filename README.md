@@ -63,6 +63,12 @@ are caught, and the core measures 71.2 x 143.8 um (10235 um2). Not built yet, an
 `signoff/pending`: the Verilog-A model and its row model_gain, the wake sequencer and its five logic rows,
 the two planted faults that need them, and the datasheet.
 
+Since that run the wake sequencer cutring_ctrl (rtl/, doc/sequencer.rst) has its testbench and reset test, its
+planted fault, and its place in the burst bench, which it now drives. `signoff sim signoff/cutring.toml ctrl_sim
+--corner tt` gave 0 failures and 0 unknown outputs (rows logic_bench and logic_reset). The burst bench with the
+sequencer was run at tt and slow_cold only, where it gave -5.84 and -5.68 dB of gain and 28 and 34 ns of
+wake-up (extracted core). The sequencer's flow and its three timing rows are still open.
+
 Over the 20 fixed seeds at slow_hot (`make mismatch`, doc/mismatch_slow_hot.rst, extracted core) the gain
 spans -9.09 to -8.15 dB and the feedthrough -40.9 to -23.6 dBc.
 
@@ -92,8 +98,8 @@ Margin for extraction).
 
 ## Tools
 
-The project needs these on the machine: ngspice (45), KLayout with its Python module, the IHP SG13G2 kit under
-`$PDK_ROOT`, GNU make, Python 3 with numpy, and `signoff`, the sign-off command installed on the machine
+The project needs these on the machine: ngspice (45) with d_cosim and its Icarus library, Icarus Verilog (13),
+KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with numpy, and `signoff`, the sign-off command installed on the machine
 (`signoff help`). signoff supplies the kit's models and the corners, extracts the drawn core and checks its DRC
 and LVS, runs every bench at every corner with the fixed-seed mismatch run, and holds each figure to the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
@@ -103,8 +109,8 @@ that failed is on the pending list, `signoff/pending`.
 
 ```
 make mixer          # main job: set-up, the core's GDS, and the mixer bench at tt
-make test           # tests: set-up with pytest and matplotlib, the GDS, the tone code's tests,
-                    # then signoff run on each configuration in signoff/
+make test           # tests: set-up with pytest and matplotlib, the GDS, the sequencer for the burst
+                    # bench, the tone code's tests, then signoff run on each configuration in signoff/
 ```
 
 `make bench BENCH=burst CORNER=slow_cold` runs one bench at one corner, `make blocks` the block benches, and
@@ -118,8 +124,9 @@ Runs land in `build/`, which is never committed.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; cutring.sp joins them |
+| rtl/ | the wake sequencer cutring_ctrl in SystemVerilog (doc/sequencer.rst) |
 | layout/ | core.py draws cutring_core with klayout.db, png.py draws its picture |
-| benches/ | ngspice decks of the specification rows, the shared fixture, the loop bench's command, block benches in blocks/ |
+| benches/ | ngspice decks of the specification rows, the shared fixture, the loop bench's command, the sequencer's testbenches in ctrl/ with their command ctrl_sim.py, block benches in blocks/ |
 | benches/post/ | the tone code and the scripts that turn waveforms and the extraction into figures |
 | signoff/ | the configurations, the locked rows and the pending list |
 | tests/ | tests of the measurement code with their inputs in tests/cases/, planted faults in tests/faults/ |
