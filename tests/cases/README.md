@@ -46,3 +46,17 @@ tests/test_ctrl_flow.py at run time.
 | route_three.log | two router iterations with 5 and then 3 violations | 3 violations with drc_three.rpt |
 | drc_three.rpt | three violations, each with its srcs and bbox lines | read |
 | drc_garbled.rpt | drc_three.rpt with a letter O in a bbox coordinate on line 6 | refused |
+
+The sequencer's logs are typed by hand in the layout that the testbenches in benches/ctrl/ print. Variants
+with counts changed, lines dropped or names repeated are made by tests/test_ctrl_sim.py at run time.
+
+| file | content | expected |
+|---|---|---|
+| ctrl_sequence_clean.log | five passed checks and their summary at WAKE_CYCLES = 3 | no failure |
+| ctrl_sequence_failed.log | the same with held3_ready failed | one failure |
+| ctrl_sequence_truncated.log | cut inside the fourth check, no summary | refused |
+| ctrl_sequence_garbled.log | a letter O in place of the failure count | refused |
+| ctrl_reset_clean.log | reset summary with no unknown output | 0 |
+| ctrl_reset_unknown.log | reset summary with ready unknown | 1 |
+| ctrl_reset_truncated.log | cut inside the summary | refused |
+| ctrl_reset_garbled.log | x in place of a flag | refused |
