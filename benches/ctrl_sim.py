@@ -7,6 +7,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+import figures  # noqa: E402
+import modelfit  # noqa: E402
+import tones  # noqa: E402
+
 RTL = ROOT / "rtl" / "cutring_ctrl.sv"
 BENCHES = ROOT / "benches" / "ctrl"
 TIMESCALE = BENCHES / "timescale.f"
@@ -14,6 +23,16 @@ SEQUENCE_BENCH = BENCHES / "cutring_ctrl_tb.sv"
 RESET_BENCH = BENCHES / "cutring_ctrl_reset_tb.sv"
 WAKE_SETTINGS = (None, 1, 4, 7)   # None keeps the RTL's own default
 TOOL_SECONDS = 300
+MODEL_SOURCE = ROOT / "model" / "cutring.va"
+MODEL_CARDS = ROOT / "model" / "params"
+MODEL_DECK = BENCHES / "model_wake.sp"
+MODEL_VDD = 1.2
+LO_HZ = 5.8e9
+LO_STEP_S = 1.0 / (200 * LO_HZ)   # model_wake.sp writes 200 points an LO period
+WITHIN_DB = 1.0
+SETTLED_SPAN_S = (40e-9, 5e-9)    # before ready falls: the span whose median carrier is the settled level
+NGSPICE_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                            r"unable to open|mismatched xspice|can't|could not")
 
 CHECK = re.compile(r"check (\w+) (?:(pass)|fail (\S.*))")
 SEQUENCE_SUMMARY = re.compile(r"summary wake=(\d+) checks=(\d+) failures=(\d+)")
@@ -80,11 +99,94 @@ def unknown_outputs(text):
     return unknown
 
 
+# MODEL RUN
+
+def edges(record, name, vdd):
+    rising, falling = modelfit.crossings(record.time, record[name], vdd / 2)
+    if len(rising) != 1 or len(falling) != 1 or not rising[0] < falling[0]:
+        raise CtrlError(f"{record.source}: {name} must rise once and then fall once"
+                        f" (rises {len(rising)}, falls {len(falling)})")
+    return rising[0], falling[0]
+
+
+def ready_check(record, vdd, lo_hz=LO_HZ, within_db=WITHIN_DB):
+    """Periods with ready high whose carrier is more than within_db from settled, and the wake margin.
+
+    The margin runs from the start of the first period after which the carrier stays within within_db of
+    settled until ready falls, to ready's rise. It is negative when ready rises too early.
+    """
+    ready_rise, ready_fall = edges(record, "ready", vdd)
+    en_rise, en_fall = edges(record, "en", vdd)
+    if ready_rise <= en_rise:
+        raise CtrlError(f"{record.source}: ready rises at {ready_rise * 1e9:.3f} ns, not after en")
+    if ready_fall > en_fall + 1e-9:
+        raise CtrlError(f"{record.source}: ready falls at {ready_fall * 1e9:.3f} ns, after en")
+
+    centres, tone = modelfit.lo_periods(record, "out", lo_hz)
+    starts, ends = centres - 0.5 / lo_hz, centres + 0.5 / lo_hz
+    quiet = (starts >= ready_fall - SETTLED_SPAN_S[0]) & (ends <= ready_fall - SETTLED_SPAN_S[1])
+    if np.count_nonzero(quiet) < 10:
+        raise CtrlError(f"{record.source}: ready is high for too short a time to read the settled carrier")
+    settled = float(np.median(np.abs(tone[quiet])))
+    if not settled > 0:
+        raise CtrlError(f"{record.source}: no carrier while ready is high")
+
+    with np.errstate(divide="ignore"):
+        error_db = 20 * np.log10(np.abs(tone) / settled)
+    outside = np.abs(error_db) > within_db
+    ready_high = (starts >= ready_rise) & (ends <= ready_fall)
+    bad = int(np.count_nonzero(outside & ready_high))
+
+    before = np.flatnonzero(outside & (ends <= ready_fall) & (centres >= en_rise))
+    settled_from = starts[before[-1] + 1] if before.size else en_rise
+    return bad, (ready_rise - settled_from) * 1e9
+
+
+def model_runs(folder, rtl):
+    """ready against the model's carrier for every fitted corner card, as (card, bad periods, margin ns)."""
+    cards = sorted(MODEL_CARDS.glob("*.inc"))
+    if not cards:
+        raise CtrlError(f"no fitted parameter card in {MODEL_CARDS}")
+    for path in (MODEL_SOURCE, MODEL_DECK, TIMESCALE, rtl):
+        if not path.is_file():
+            raise CtrlError(f"{path} does not exist")
+
+    osdi, program = folder / "cutring.osdi", folder / "cutring_ctrl_cosim.vvp"
+    _tool(["openvaf", MODEL_SOURCE, "-o", osdi], "openvaf on the model")
+    _tool(["iverilog", "-g2012", "-c", TIMESCALE, "-s", "cutring_ctrl", "-o", program, rtl],
+          "iverilog on the sequencer for d_cosim")
+
+    results = []
+    for card in cards:
+        run = folder / f"model_{card.stem}"
+        run.mkdir(exist_ok=True)
+        text = MODEL_DECK.read_text()
+        for word, value in (("VDD", MODEL_VDD), ("CTRL_VVP", program.resolve()), ("MODEL_CARD", card.resolve()),
+                            ("MODEL_OSDI", osdi.resolve())):
+            if word not in text:
+                raise CtrlError(f"{MODEL_DECK.name} has no {word}")
+            text = text.replace(word, str(value))
+        (run / "model_wake.sp").write_text(text)
+        output = _tool(["ngspice", "-b", "model_wake.sp"], f"ngspice on {card.stem}", cwd=run)
+        (run / "model_wake.log").write_text(output)
+        if error := NGSPICE_ERRORS.search(output):
+            line = output[output.rfind("\n", 0, error.start()) + 1:output.find("\n", error.end())]
+            raise CtrlError(f"ngspice on {card.stem}: {line.strip()}")
+        try:
+            record = tones.read_wrdata(run / "model_wake.txt", step=LO_STEP_S).require("out", "en", "ready")
+            bad, margin = ready_check(record, MODEL_VDD)
+        except (tones.WaveformError, figures.MeasurementError) as error:
+            raise CtrlError(str(error)) from None
+        results.append((card.stem, bad, margin))
+    return results
+
+
 # ICARUS
 
-def _tool(command, what):
+def _tool(command, what, cwd=None):
     try:
-        done = subprocess.run([str(part) for part in command], capture_output=True, text=True, timeout=TOOL_SECONDS)
+        done = subprocess.run([str(part) for part in command], capture_output=True, text=True, timeout=TOOL_SECONDS,
+                              cwd=cwd)
     except FileNotFoundError:
         raise CtrlError(f"{command[0]} is not installed") from None
     except subprocess.TimeoutExpired:
@@ -133,12 +235,23 @@ def measure(args):
     failures = sum(sequence_run(folder, rtl, wake) for wake in WAKE_SETTINGS)
     unknown = reset_run(folder, rtl)
 
+    margins = []
+    for card, bad, margin in model_runs(folder, rtl):
+        if bad:
+            print(f"model {card}: ready high over {bad} LO periods more than {WITHIN_DB} dB from settled",
+                  file=sys.stderr)
+            failures += 1
+        margins.append(margin)
+        print(f"model_wake_margin_{card}_ns = {margin:.2f}")
+
+    print(f"model_wake_margin_ns = {min(margins):.2f}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Sequence testbench and reset test of cutring_ctrl in Icarus.")
+    parser = argparse.ArgumentParser(description="Sequence testbench and reset test of cutring_ctrl in Icarus, and"
+                                                 " ready against the fitted model's output in ngspice.")
     parser.add_argument("--dir", help="folder for the compiled benches and logs (default: $SIGNOFF_DIR, else build/ctrl_sim)")
     parser.add_argument("--rtl", default=str(RTL), help="sequencer source (default: rtl/cutring_ctrl.sv)")
     args = parser.parse_args()

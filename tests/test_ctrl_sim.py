@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ctrl_sim  # noqa: E402
+import tones  # noqa: E402
 
 
 def case(name):
@@ -121,7 +123,11 @@ def patched(tmp_path, old, new):
 
 
 def test_sequencer_passes_both_benches(tmp_path):
-    assert figures(run(tmp_path)) == {"failures": "0", "unknown_outputs": "0"}
+    printed = figures(run(tmp_path))
+    assert printed["failures"] == "0" and printed["unknown_outputs"] == "0"
+    corners = {path.stem for path in (ROOT / "model" / "params").glob("*.inc")}
+    assert {f"model_wake_margin_{corner}_ns" for corner in corners} <= set(printed)
+    assert float(printed["model_wake_margin_ns"]) > 0
     assert (tmp_path / "sequence.log").is_file() and (tmp_path / "reset.log").is_file()
 
 
@@ -166,3 +172,54 @@ def test_missing_icarus_stops_the_bench(tmp_path):
     assert result.returncode == 1 and result.stdout == ""
     assert "iverilog is not installed" in result.stderr
 
+
+
+# READY AGAINST THE MODEL'S CARRIER
+
+def carrier_record(ready_rise, settle_at=30e-9, en_rise=20e-9, fall=300e-9, stop=320e-9):
+    step = ctrl_sim.LO_STEP_S
+    time = np.arange(round(stop / step)) * step
+    level = np.clip((time - en_rise) / (settle_at - en_rise), 0.0, 1.0)
+    level = np.where(time < fall, level, 0.0)
+    out = 0.1 * level * np.cos(2 * np.pi * ctrl_sim.LO_HZ * time + 0.3)
+    vdd = ctrl_sim.MODEL_VDD
+    en = np.where((time >= en_rise) & (time < fall), vdd, 0.0)
+    ready = np.where((time >= ready_rise) & (time < fall), vdd, 0.0)
+    return tones.Record({"time": time, "out": out, "en": en, "ready": ready}, "carrier", step=step)
+
+
+def test_ready_after_the_carrier_settles_passes_with_its_margin():
+    # the carrier is within 1 dB (0.891 of settled) from 20 + 0.891 * 10 = 28.9 ns
+    bad, margin = ctrl_sim.ready_check(carrier_record(ready_rise=95e-9), ctrl_sim.MODEL_VDD)
+    assert bad == 0
+    assert margin == pytest.approx(95 - 28.9, abs=0.3)
+
+
+def test_ready_before_the_carrier_settles_fails():
+    bad, margin = ctrl_sim.ready_check(carrier_record(ready_rise=25e-9), ctrl_sim.MODEL_VDD)
+    assert bad > 0
+    assert margin == pytest.approx(25 - 28.9, abs=0.3)
+
+
+def test_ready_before_en_is_refused():
+    with pytest.raises(ctrl_sim.CtrlError):
+        ctrl_sim.ready_check(carrier_record(ready_rise=10e-9), ctrl_sim.MODEL_VDD)
+
+
+def test_a_record_where_ready_never_falls_is_refused():
+    record = carrier_record(ready_rise=95e-9)
+    columns = dict(record.columns)
+    columns["ready"] = np.where(record.time >= 95e-9, ctrl_sim.MODEL_VDD, 0.0)
+    with pytest.raises(ctrl_sim.CtrlError):
+        ctrl_sim.ready_check(tones.Record(columns, "stuck", step=record.step), ctrl_sim.MODEL_VDD)
+
+
+def test_a_truncated_model_record_is_refused(tmp_path):
+    record = carrier_record(ready_rise=95e-9)
+    path = tmp_path / "model_wake.txt"
+    names = ["time", "out", "en", "ready"]
+    rows = np.column_stack([record[name] for name in names])[:1000]
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.8e}" for value in row) for row in rows))
+    truncated = tones.read_wrdata(path, step=ctrl_sim.LO_STEP_S)
+    with pytest.raises(ctrl_sim.CtrlError):
+        ctrl_sim.ready_check(truncated, ctrl_sim.MODEL_VDD)
