@@ -201,3 +201,56 @@ Envelopes compared on different periods
   The model bench first masked each envelope where its own settled response was small, so the model's and
   the transistors' envelopes were read on different LO periods and the comparison refused to run. Both are
   now read on the periods where the transistors' settled response is large enough.
+
+Chain stage 1 under 60 deg with a cold, high supply
+  At ss, -20 C and 1.32 V, a crossing of the specification's ranges that no locked corner covers, chain
+  stage 1 read 55.9 deg of phase margin (59.4 deg at 1.2 V, and 58.8 deg for fs at 1.2 V). The offset
+  reference's current grew with the supply while the diode stack that it subtracts still conducted little, so
+  the chain drew 6.7 against 4.7 mA and stage 1's unity-gain frequency rose from 775 to 865 MHz. The reference
+  now subtracts the whole stack current, and stage 1's feedback resistors are 25 um long (0.25 ns with its
+  coupling cap) with its offset devices scaled to keep the offset voltage. The least margin over the nine
+  crossings is now 64.9 deg, and that crossing is held as a row of its own.
+
+LO path block bench out of date
+  The lo_path block bench still loaded lo_x with replicas of the first drivers and switches, and its rule
+  that lo_x reach within 10 % of each rail failed at 85 C and 1.08 V, including slow_hot, so the bench ended
+  with an error where the macro's gain is -7.6 to -8.8 dB. It now takes the core itself as its load.
+
+Zero-width en pulse before reset in Icarus
+  A reset held low from time 0 gives Icarus no falling edge, so the first clock edge ran the en flop with its
+  internal reset unknown and en went high for zero time. The testbenches now assert rst_n with a falling edge
+  before the first clock edge. In the burst bench the en pin stays under 0.3 mV before wake.
+
+d_cosim loaded once a process
+  Icarus runs once in an ngspice process, so after ``reset`` the burst bench's reference run reloaded d_cosim
+  with no ports and ran on. The sequencer and the fixture's step source now sit under ``.if`` on the
+  ``sequenced`` parameter, which the reference run sets to 0.
+
+d_cosim only warns
+  A ``sim_args`` name without ``.vvp`` gave "Unable to open input file" and the run went on with the outputs
+  stuck. The burst post script now reads the ngspice log and refuses the run on these messages.
+
+Sequence testbench held one edge short
+  The testbench's "held n edges" requests were first sampled on n-1 edges, so they missed the ready boundary.
+  This showed when the planted fault did not fail held3_ready. The hold now covers n edges.
+
+Synchroniser input listed as unconstrained
+  OpenSTA listed request_sync[0]/D as unconstrained although a max delay from tx_on timed it, because a max
+  delay from an input with no launch clock does not constrain its endpoint. tx_on and rst_n now have a zero
+  input delay on clk beside the max delay and the hold false path.
+
+No per-corner worst slack in OpenSTA
+  This OpenSTA refuses ``report_worst_slack -corner``. The timing bench runs one session per corner with that
+  corner's Liberty alone and reads report_checks.
+
+Sequencer core under 100 um after snapping
+  A core asked for as 20 to 120 um snapped to 99.84 x 94.5 um on the 3.78 um rows, under the 100 um that IHP's
+  power ring wants. The die is now 145 um with the core from 20 to 125 um, which snaps to 104.64 x 102.06 um.
+
+Empty route report
+  The detailed router's report is empty when routing is clean, so it cannot carry the count. The count comes
+  from the last "Number of violations" line of the route log and is checked against the report's entries.
+
+Two Liberty revisions
+  The kit's standard-cell Liberty (0.1.4) is later than the flow platform's copy (0.1.3). The flow and the
+  timing bench both read the kit's files.
