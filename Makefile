@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup setup-test layout extract layout-png rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed flow model model-params records clean
+.PHONY: all setup setup-test layout extract layout-png rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed flow model model-params records datasheet clean
 
 all: mixer
 
@@ -116,6 +116,12 @@ model-params: extract
 # Burst spectrum, two tones, gain against LO power and wide compression on the model, into doc/records.rst
 records:
 	$(PYTHON) benches/records.py --corner tt
+
+# DATASHEET
+# doc/datasheet.md and its plots from the sign-off run in build/signoff (make test), e.g. COMMIT=abc1234
+datasheet:
+	$(PYTHON) doc/datasheet.py --runs build/signoff $(if $(COMMIT),--commit $(COMMIT))
+	$(PYTHON) doc/plots.py --runs build/signoff/cutring
 
 # SEQUENCER FLOW
 # cutring_ctrl through the stock OpenROAD flow, from a clean build/flow
