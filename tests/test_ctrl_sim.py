@@ -131,25 +131,33 @@ def test_sequencer_passes_both_benches(tmp_path):
     assert (tmp_path / "sequence.log").is_file() and (tmp_path / "reset.log").is_file()
 
 
-def test_ready_one_count_early_fails_the_sequence(tmp_path):
+def icarus_only(folder, rtl):
+    """The Icarus half of the bench in this process: failures over every wake setting, and unknown outputs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    failures = sum(ctrl_sim.sequence_run(folder, rtl, wake) for wake in ctrl_sim.WAKE_SETTINGS)
+    return failures, ctrl_sim.reset_run(folder, rtl)
+
+
+def test_ready_one_count_early_fails_the_sequence(tmp_path, capsys):
     rtl = patched(tmp_path, "COUNT_BITS'(WAKE_CYCLES))", "COUNT_BITS'(WAKE_CYCLES - 1))")
-    result = run(tmp_path / "run", rtl)
-    assert int(figures(result)["failures"]) > 0
-    assert "sequence: held3_ready failed" in result.stderr
-    assert "sequence: ready_after_wake failed" in result.stderr
+    failures, _ = icarus_only(tmp_path / "run", rtl)
+    assert failures > 0
+    errors = capsys.readouterr().err
+    assert "sequence: held3_ready failed" in errors
+    assert "sequence: ready_after_wake failed" in errors
 
 
-def test_request_before_its_synchroniser_fails_the_sequence(tmp_path):
+def test_request_before_its_synchroniser_fails_the_sequence(tmp_path, capsys):
     rtl = patched(tmp_path, "end else if (!request) begin", "end else if (!tx_on) begin")
-    result = run(tmp_path / "run", rtl)
-    assert int(figures(result)["failures"]) > 0
-    assert "sequence: long_rise0_en failed" in result.stderr
+    failures, _ = icarus_only(tmp_path / "run", rtl)
+    assert failures > 0
+    assert "sequence: long_rise0_en failed" in capsys.readouterr().err
 
 
 def test_ready_left_out_of_reset_is_unknown(tmp_path):
     rtl = patched(tmp_path, "      en    <= 1'b0;\n      ready <= 1'b0;\n      count <= '0;\n    end else if",
                   "      en    <= 1'b0;\n      count <= '0;\n    end else if")
-    assert figures(run(tmp_path / "run", rtl))["unknown_outputs"] == "1"
+    assert icarus_only(tmp_path / "run", rtl)[1] == 1
 
 
 def test_rtl_that_does_not_compile_stops_the_bench(tmp_path):
