@@ -351,7 +351,13 @@ Phase margin of chain stage 1
   conducts little. Stage 1's loop gain rises from 11.3 to 13.4 and its unity-gain frequency from 775 to
   865 MHz, and its margin falls.
 
-  A copy of the chain with two changes was run through the same benches. The offset reference subtracts the
+  Mended. The chain now carries the two changes below, and the crossing is held as the row
+  lo_in_stability_cold_high_supply (lo_in_loop at slow_cold with vdd = 1.32 V) in signoff/cutring.toml. With
+  the mend, ``signoff sim benches/crossed.toml lo_in_loop -j 3`` reads 64.9 deg at slow_cold_high_supply,
+  66.5 deg at fs_cold_low_supply and 69.5 deg or more at the other crossings, and the locked corners read
+  71.4 deg or more.
+
+  A copy of the chain with the two changes was first run through the same benches. The offset reference subtracts the
   whole stack current (xtrip_m 1 um wide in place of 0.85 um), and stage 1's feedback resistors are 25 um
   long in place of 35 um with xsrc1 and xsnk1 widened in proportion (3.9 and 1.95 um), which keeps its offset
   voltage. The least margin over the nine crossings and the five locked corners was then 64.9 deg

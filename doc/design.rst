@@ -51,9 +51,12 @@ loop. A small offset current through each rppd lifts the nMOS gate and lowers th
 conduct at the crossing. The offset comes from a reference that subtracts the current of a diode stack across
 the supply, which makes it about 0.26 V at slow_cold, 0.14 V at tt and zero at ff.
 
-Each chain stage's feedback resistor gives about 0.35 ns with its nMOS coupling cap. Each stage is a
-feedback amplifier, and its phase margin rose as that time constant fell, from 43 deg at 0.7 ns to 64 deg or
-more at 0.35 ns (lo_in_loop bench). The last two stages are 1.5 and 1.4 times the first cut, so that lo_x can
+Each chain stage's feedback resistor gives about 0.35 ns with its nMOS coupling cap, and stage 1's gives
+0.25 ns. Each stage is a feedback amplifier, and its phase margin rose as that time constant fell, from 43 deg
+at 0.7 ns to 64 deg or more at 0.35 ns (lo_in_loop bench). Stage 1 still fell to 56 deg with slow MOS at -20 C
+and 1.32 V, a crossing that no locked corner covers, because the offset reference's current grew with the
+supply. Its shorter feedback, with the reference now subtracting the whole diode-stack current, keeps every
+stage above 64 deg at the nine crossings of doc/crossed_corners.rst. The last two stages are 1.5 and 1.4 times the first cut, so that lo_x can
 drive the larger drivers.
 
 The input stage is such a stage with the 50 ohm termination and a pMOS header. Each of the five chain stages
