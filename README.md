@@ -114,12 +114,16 @@ make test           # tests: set-up with pytest and matplotlib, the GDS, the seq
                     # bench, the tone code's tests, then signoff run on each configuration in signoff/
 ```
 
-`make bench BENCH=burst CORNER=slow_cold` runs one bench at one corner, `make blocks` the block benches, and
-`make layout-png` redraws doc/core_layout.png, and `make flow` takes the wake sequencer through the stock
-OpenROAD flow into build/flow (doc/sequencer_flow.rst). The records that CI does not run are make targets:
-`make coupling` (LO coupling to each half, read from the extracted core), `make coupling_sweep` (lo_ft against a
-one-sided coupling capacitor), `make mismatch` (the mixer at slow_hot over the 20 seeds) and `make settling`.
-Runs land in `build/`, which is never committed.
+`make bench BENCH=burst CORNER=slow_cold` runs one bench at one corner, `make blocks` the block benches,
+`make crossed` each block's shortest bench at nine crossings of the specification's ranges
+(doc/crossed_corners.rst), `make layout-png` redraws doc/core_layout.png, and `make flow` takes the wake
+sequencer through the stock OpenROAD flow into build/flow (doc/sequencer_flow.rst). The model has three
+targets: `make model` compiles model/cutring.va with OpenVAF, `make model-params` runs the model bench at every
+corner and writes the fitted cards to model/params, and `make records` runs the long records on the model into
+doc/records.rst. `make datasheet` writes doc/datasheet.md from the sign-off run that `make test` leaves in
+build/signoff. The other records that CI does not run are `make coupling` (LO coupling to each half, read from
+the extracted core), `make coupling_sweep` (lo_ft against a one-sided coupling capacitor), `make mismatch` (the
+mixer at slow_hot over the 20 seeds) and `make settling`. Runs land in `build/`, which is never committed.
 
 ## Layout of the repository
 
@@ -127,10 +131,11 @@ Runs land in `build/`, which is never committed.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; cutring.sp joins them |
 | rtl/ | the wake sequencer cutring_ctrl in SystemVerilog (doc/sequencer.rst) |
+| model/ | the Verilog-A model cutring.va and its fitted parameter cards in params/ (doc/model.rst) |
 | layout/ | core.py draws cutring_core with klayout.db, png.py draws its picture |
-| benches/ | ngspice decks of the specification rows, the shared fixture, the loop bench's command, the sequencer's testbenches in ctrl/ with their command ctrl_sim.py, block benches in blocks/ |
+| benches/ | ngspice decks of the specification rows, the shared fixture, the loop bench's command, the model bench (model.py with its decks in model/), the sequencer's testbenches in ctrl/ with their command ctrl_sim.py, the flow's timing bench ctrl_flow.py, the model records (records.py), block benches in blocks/ and the crossed corners (crossed.toml) |
 | benches/post/ | the tone code and the scripts that turn waveforms and the extraction into figures |
 | flow/ | the OpenROAD flow script of the wake sequencer, its configuration and its SDC |
 | signoff/ | the configurations, the locked rows and the pending list |
 | tests/ | tests of the measurement code with their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design notes, design review, design failures, bench notes, records and plots |
+| doc/ | the datasheet and its generator, design notes, design review, design failures, bench notes, records and plots |
