@@ -1,7 +1,7 @@
 Benches
 =======
 
-Every bench but lo_in_loop and ctrl_sim is a plain ngspice deck under benches/ that signoff runs at each
+Every bench but lo_in_loop, model, ctrl_sim and ctrl_flow is a plain ngspice deck under benches/ that signoff runs at each
 corner. The decks share one fixture (benches/fixture.sp) that feeds the macro as the chip would: four supply
 branches at the corner's supply, so each branch's current can be read, en from a kit inverter (driven by a step,
 or by the wake sequencer in the burst bench), iref from a kit pMOS mirror on its own bench supply, the LO from
@@ -50,10 +50,28 @@ slow_hot moved by 0.02 dB, at a third of the CPU time.
      - Supply ramp on the LO input stage and the chain, lo_x loaded by cutring_core, LO applied.
      - t_start_ns, the latest settling time of lo_i, amp1, amp2, drv1, drv2 and lo_x, and
        t_settle_NODE_ns for each
+   * - model
+     - Runs of the blocks at the corner (ports, core at three levels, the whole macro woken and put to sleep),
+       the Verilog-A model fitted from them and then run in the macro's fixture (doc/model.rst).
+     - gain_error_db, gain_model_db, gain_transistor_db, fall_envelope_error, rise_envelope_error and every
+       fitted parameter
+   * - lo_in_loop at 1.32 V
+     - The loop bench at slow_cold with the supply at 1.32 V, the crossing where chain stage 1 had its least
+       margin (row lo_in_stability_cold_high_supply, doc/crossed_corners.rst).
+     - phase_margin_deg
    * - ctrl_sim
-     - The sequencer's testbench and reset test in Icarus, once with no corners (see the note Wake
+     - The sequencer's testbench and reset test in Icarus, then the sequencer in ngspice through d_cosim
+       driving en of the fitted model, once for each corner's card, once with no corners (see the note Wake
        sequencer).
-     - failures, unknown_outputs
+     - failures, unknown_outputs, model_wake_margin_ns (ready's rise less the time the model's output is
+       within 1 dB of settled, least over the cards)
+   * - ctrl_flow
+     - The sequencer through the stock OpenROAD flow and OpenSTA at its slow and fast Liberty, once with no
+       corners (doc/sequencer_flow.rst).
+     - setup_slack_ns, hold_slack_ns, route_violations
+   * - mixer (signoff/cutring_schematic.toml)
+     - The mixer bench with every block, the core too, from its schematic, for the datasheet's schematic view.
+     - gain_db, lo_ft_dbc, power_mw
    * - core (signoff/cutring_core.toml)
      - The extracted core with the bias, baseband and LO path schematics around it as its stimulus, the LO
        through the LO path from 50 ohm, steady state as in the mixer bench.
