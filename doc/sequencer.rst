@@ -84,8 +84,17 @@ benches/ctrl/. signoff runs it once, with no corners, since the RTL is simulated
   unknown. From the first clock edge after reset is asserted it samples en and ready on every clock edge and
   every change, and ``unknown_outputs`` counts the outputs that were ever X or Z.
 
-The script stops with an error when a tool is missing, a testbench does not compile or run, or a log holds a
-line it cannot read or a summary that disagrees with its checks. The planted fault
+- benches/ctrl/model_wake.sp then runs the sequencer in ngspice through d_cosim (Icarus), with en driving
+  the Verilog-A model (model/cutring.va), once with each corner's fitted card from model/params. The baseband
+  is held at a DC level, so the output is an LO-rate carrier whose amplitude follows the wake level. Over every
+  LO period with ready high the carrier must lie within 1 dB of its settled level, read as the median over the
+  35 ns before ready falls, and a card that fails adds one to ``failures``. ``model_wake_margin_ns`` is the
+  time from the carrier's last period outside 1 dB to ready's rise, least over the cards (about 59 ns, at
+  slow_cold, when the cards were written).
+
+The script stops with an error when a tool is missing, a testbench does not compile or run, a log holds a
+line it cannot read or a summary that disagrees with its checks, ngspice reports an error, or en and ready
+do not rise and fall once each in the model run. The planted fault
 tests/faults/ready_one_cycle_early.patch raises ready one count early and must fail the row logic_bench.
 
 In the burst bench the sequencer drives en. d_cosim runs it in Icarus (``make rtl`` compiles it into
