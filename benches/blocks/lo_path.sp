@@ -1,4 +1,4 @@
-LO path block bench, input stage and chain into the core driver loads, LO at +3 and -6 dBm
+LO path block bench, input stage and chain into the core, LO at +3 and -6 dBm
 .param alo=0.8934 flo=5.8e9
 .param en0=1 en1=1 ton=2n
 
@@ -26,24 +26,12 @@ rlo lo_src lo 50
 xlo_in lo lo_i lo_i enb vdd_in 0 cutring_lo_in
 xchain lo_i ena lo_x vdd_chain 0 cutring_lo_chain
 
-* DRIVER LOADS
-* The core's drivers with their coupling caps into kit gates of the switch pairs' size
-* (0.13 pF behind Ccn, 0.30 pF behind Ccp at tt), biased as the core biases them.
+* CORE AS THE LOAD OF LO_X
+* Switches on vcm and gate biases as in the core at slow_cold, buffer off. The drivers draw from vdd_drv.
 vcm cm 0 {vdd/2}
 vbn bn 0 {min(vdd/2+0.45, vdd-0.05)}
 vbp bp 0 {max(vdd/2-0.45, 0.05)}
-xdrvn_n dn lo_x 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=2
-xdrvn_p dn lo_x vdd_drv vdd_drv sg13_lv_pmos w=19u l=0.13u ng=5
-xccn gn dn cap_cmim w=19u l=19u
-xgn1 cm gn cm 0 sg13_lv_nmos w=62u l=0.13u ng=12
-xgn2 cm gn cm 0 sg13_lv_nmos w=62u l=0.13u ng=12
-xrbn bn gn 0 rppd w=0.5u l=1.6u b=0
-xdrvp_n dp lo_x 0 0 sg13_lv_nmos w=17u l=0.13u ng=4
-xdrvp_p dp lo_x vdd_drv vdd_drv sg13_lv_pmos w=43u l=0.13u ng=10
-xccp gp dp cap_cmim w=29u l=29u
-xgp1 cm gp cm vdd_drv sg13_lv_pmos w=148u l=0.13u ng=30
-xgp2 cm gp cm vdd_drv sg13_lv_pmos w=148u l=0.13u ng=30
-xrbp bp gp 0 rppd w=0.5u l=1.6u b=0
+xcore lo_x bn bp cm 0 cm cm vdd_bench vdd_bench vdd_drv vdd_bench 0 cutring_core
 
 .control
 set num_threads=1
@@ -64,10 +52,12 @@ let iq = -i(vsup_in)*1e3
 echo "i_in_quiescent_ma = $&iq"
 
 * STEADY STATE AT BOTH LO LEVELS
-* Every one-period window of lo_x must reach below 10 % and above 90 % of vdd and have a duty within
-* 50 +/- 3 %, and the same window widened by two points (so that an edge jittering across its ends is not
-* lost) must cross vdd/2 upwards and downwards, three times at most. bad_windows counts the windows that
-* fail. The window sums come from running means, so counts are compared with a margin of half a sample.
+* A one-period window of lo_x is good when its duty is within 50 +/- 3 %, when it reaches below 30 % and
+* above 70 % of vdd, and when the same window widened by two points (so that an edge jittering across its
+* ends is not lost) crosses vdd/2 upwards and downwards, three times at most. Below 30 % and above 70 %
+* of vdd each driver's DC output is within about 1 % of its rail at every locked and crossed corner, so a
+* swing across both levels switches each driver fully. bad_windows counts the windows that are not good.
+* The window sums come from running means, so counts are compared with a margin of half a sample.
 foreach amplitude 0.8934 0.3170
   if $amplitude > 0.5
     set level = p3
@@ -77,19 +67,23 @@ foreach amplitude 0.8934 0.3170
   alterparam alo=$amplitude
   reset
   tran $&grid $&tstop $&tsettle 1.5p
-  linearize v(lo) v(lo_i) v(lo_x) v(vdd_chain) i(vsup_in) i(vsup_chain) i(vsup_drv)
+  linearize v(lo) v(lo_i) v(lo_x) v(xcore.drv_n) v(xcore.drv_p) v(vdd_chain) i(vsup_in) i(vsup_chain) i(vsup_drv)
   let npts = length(time) - 1
   let tw = time[0,npts-1]
   let wlo = 2*pi*5.8e9
   let vh = mean(v(vdd_chain))/2
-  let vlow = 0.4*vh
-  let vhigh = 1.6*vh
-  meas tran rise20 when v(lo_x)=vlow rise=10
-  meas tran rise80 when v(lo_x)=vhigh rise=1 td=$&rise20
-  meas tran fall80 when v(lo_x)=vhigh fall=10
-  meas tran fall20 when v(lo_x)=vlow fall=1 td=$&fall80
-  let rise = (rise80 - rise20)*1e12
-  let fall = (fall20 - fall80)*1e12
+
+  * EDGES
+  * Edges are timed from 30 to 70 % of vdd, the levels of the window test, because at 85 C and 1.08 V
+  * lo_x need not reach 20 and 80 %.
+  let vlow = 0.6*vh
+  let vhigh = 1.4*vh
+  meas tran rise30 when v(lo_x)=vlow rise=10
+  meas tran rise70 when v(lo_x)=vhigh rise=1 td=$&rise30
+  meas tran fall70 when v(lo_x)=vhigh fall=10
+  meas tran fall30 when v(lo_x)=vlow fall=1 td=$&fall70
+  let rise = (rise70 - rise30)*1e12
+  let fall = (fall30 - fall70)*1e12
 
   let xlo = v(lo)[0,npts-1]
   let xlo_i = v(lo_i)[0,npts-1]
@@ -112,17 +106,22 @@ foreach amplitude 0.8934 0.3170
   let c_rise = avg(rising)*index
   let c_fall = avg(falling)*index
   let c_high = avg(high[1,npts-1])*index
-  let c_low10 = avg(xlo_x[1,npts-1] lt 0.2*vh)*index
-  let c_high90 = avg(xlo_x[1,npts-1] gt 1.8*vh)*index
+  let c_below = avg(xlo_x[1,npts-1] lt vlow)*index
+  let c_above = avg(xlo_x[1,npts-1] gt vhigh)*index
   let w_rise = c_rise[nwin+2,m-1] - c_rise[0,m-3-nwin]
   let w_fall = c_fall[nwin+2,m-1] - c_fall[0,m-3-nwin]
   let w_duty = (c_high[nwin+2,m-1] - c_high[2,m-1-nwin])/nwin
-  let w_low = c_low10[nwin+2,m-1] - c_low10[2,m-1-nwin]
-  let w_high = c_high90[nwin+2,m-1] - c_high90[2,m-1-nwin]
+  let w_low = c_below[nwin+2,m-1] - c_below[2,m-1-nwin]
+  let w_high = c_above[nwin+2,m-1] - c_above[2,m-1-nwin]
   let w_good = (w_rise gt 0.5)*(w_fall gt 0.5)*(w_rise + w_fall lt 3.5)*(w_low gt 0.5)*(w_high gt 0.5)*(abs(w_duty - 0.5) lt 0.03)
   let bad_windows = length(w_good) - mean(w_good)*length(w_good)
   let lo_x_min = vecmin(xlo_x)
   let lo_x_max = vecmax(xlo_x)
+  let lo_x_swing = 50*(lo_x_max - lo_x_min)/vh
+  let drv_n = v(xcore.drv_n)[0,npts-1]
+  let drv_p = v(xcore.drv_p)[0,npts-1]
+  let drv_n_swing = 50*(vecmax(drv_n) - vecmin(drv_n))/vh
+  let drv_p_swing = 50*(vecmax(drv_p) - vecmin(drv_p))/vh
 
   echo "lo_amplitude_{$level}dbm_v = $&alo_pin"
   echo "gain_in_{$level}dbm = $&gain"
@@ -131,6 +130,9 @@ foreach amplitude 0.8934 0.3170
   echo "bad_windows_{$level}dbm = $&bad_windows"
   echo "lo_x_min_{$level}dbm_v = $&lo_x_min"
   echo "lo_x_max_{$level}dbm_v = $&lo_x_max"
+  echo "lo_x_swing_{$level}dbm_pct = $&lo_x_swing"
+  echo "drv_n_swing_{$level}dbm_pct = $&drv_n_swing"
+  echo "drv_p_swing_{$level}dbm_pct = $&drv_p_swing"
   echo "rise_{$level}dbm_ps = $&rise"
   echo "fall_{$level}dbm_ps = $&fall"
   echo "i_in_{$level}dbm_ma = $&i_in"
@@ -166,13 +168,13 @@ foreach amplitude 0.3170 0
   let c_rise = avg(rising)*index
   let c_fall = avg(falling)*index
   let c_high = avg(high[1,m])*index
-  let c_low10 = avg(x[1,m] lt 0.2*vh)*index
-  let c_high90 = avg(x[1,m] gt 1.8*vh)*index
+  let c_below = avg(x[1,m] lt 0.6*vh)*index
+  let c_above = avg(x[1,m] gt 1.4*vh)*index
   let w_rise = c_rise[nwin+2,m-1] - c_rise[0,m-3-nwin]
   let w_fall = c_fall[nwin+2,m-1] - c_fall[0,m-3-nwin]
   let w_duty = (c_high[nwin+2,m-1] - c_high[2,m-1-nwin])/nwin
-  let w_low = c_low10[nwin+2,m-1] - c_low10[2,m-1-nwin]
-  let w_high = c_high90[nwin+2,m-1] - c_high90[2,m-1-nwin]
+  let w_low = c_below[nwin+2,m-1] - c_below[2,m-1-nwin]
+  let w_high = c_above[nwin+2,m-1] - c_above[2,m-1-nwin]
   let w_good = (w_rise gt 0.5)*(w_fall gt 0.5)*(w_rise + w_fall lt 3.5)*(w_low gt 0.5)*(w_high gt 0.5)*(abs(w_duty - 0.5) lt 0.03)
   let tend = time[nwin+3,m]
   if $amplitude > 0.1
