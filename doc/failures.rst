@@ -254,3 +254,22 @@ Empty route report
 Two Liberty revisions
   The kit's standard-cell Liberty (0.1.4) is later than the flow platform's copy (0.1.3). The flow and the
   timing bench both read the kit's files.
+
+LO path edges timed at 20 and 80 %
+  With the core as its load the lo_path bench's 20 % level lay under lo_x's lowest point at slow_hot and
+  -6 dBm (0.233 V on the schematic core), so the rise-time measure failed and voided the run. The edges are
+  now timed between 30 and 70 % of the supply, the levels past which each driver's output lies within about
+  1 % of its rail (a DC sweep into the extracted core at every corner and crossing).
+
+Duty past 50 +/- 3 % at sf, 85 C and 1.08 V
+  lo_x's duty reads 53.9 and 54.3 % at +3 and -6 dBm at that crossing, against the bench's 50 +/- 3 %, and was
+  53.1 and 53.5 % before stage 1's change. No specification row is missed there (the core with its LO path
+  gives -8.20 dB), so the bench's window test fails and the miss is listed in doc/crossed_corners.rst. Centring
+  the chain's trip point by about 1 % would bring both skewed corners inside. It was not tried.
+
+Schematic devices slower than extracted ones
+  The kit's MOS model takes pre_layout=1 unless told otherwise, which widens the gate overlap of schematic
+  devices, while the extracted devices carry pre_layout=0. lo_x at slow_hot swung 0.210 to 0.870 V on the
+  schematic core against 0.174 to 0.900 V extracted, and a schematic with pre_layout=0 gave 0.178 to 0.900 V.
+  This is where we now place most of the schematic's lower gain against the merged extraction (the mixer
+  bench at slow_hot reads -9.59 dB on the schematic and -8.64 dB extracted). It was not traced device by device.
