@@ -22,6 +22,8 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep 
                     r"unable to open|measure .* failed|failed!|undefined parameter|can't evaluate|"
                     r"unknown model|could not find")
 LO_STEP_S = 1.0 / (200 * 5.8e9)  # macro.sp and model.sp write 200 points an LO period
+HIGH_LO_DBM = 3.0                # macro.sp
+LOW_LO_DBM = -6.0                # low_lo.sp
 
 
 class ModelError(figures.MeasurementError):
@@ -94,6 +96,10 @@ def printed(text, names):
 
 # FIT
 
+def lo_pin_amplitude(dbm, source_ohm=50.0):
+    """Peak at a matched pin of the power available from the source."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10)) / 2
+
 def fit(folder, stimulus, vdd, ports):
     rout = ports["zout_re_ohm"]
     if not rout > 0:
@@ -122,11 +128,18 @@ def fit(folder, stimulus, vdd, ports):
     tau_off, fall_residual = modelfit.fit_fall(*modelfit.fall_envelope(wake, stimulus).points(), turn_on,
                                                 1 / stimulus.lo_hz)
 
+    low_lo = tones.read_wrdata(folder / "low_lo.txt").require("out").window(figures.SETTLE_S, figures.WINDOW_S)
+    loss_db = figures.window_gain_db(low_lo, stimulus) - wake.gain_db
+    k_lo = modelfit.commutation_slope_from_loss(10 ** (loss_db / 20), lo_pin_amplitude(LOW_LO_DBM),
+                                                lo_pin_amplitude(HIGH_LO_DBM))
+
     parameters = modelfit.Parameters(
-        rin=rin, cin=cin, k_lo=modelfit.commutation_slope(ports["lo_gain_at_flo"], vdd), gain=gains["low"],
+        rin=rin, cin=cin, k_lo=k_lo, gain=gains["low"],
         v_sat=v_sat, p_rapp=p_rapp, a_ft=a_ft, rout=rout, tau_on=tau_on, tau_off=tau_off,
         wake_threshold=turn_on.threshold, wake_width=turn_on.width)
     return parameters, wake, {"rise_fit_residual": rise_residual, "fall_fit_residual": fall_residual,
+                              "k_lo_small_signal_per_v": modelfit.commutation_slope(ports["lo_gain_at_flo"], vdd),
+                              "lo_loss_6dbm_db": loss_db,
                               "core_compression_db": 20 * math.log10(gains["high"] / gains["low"]),
                               "core_compression_top_db": 20 * math.log10(gains["top"] / gains["low"])}
 
@@ -148,11 +161,17 @@ def main():
     cells = [header, netlist, ROOT / "cells" / "cutring.sp"]
     ports = printed(simulate(folder, "ports", deck(DECKS / "ports.sp", cells)),
                     ("lo_gain_at_flo", "zout_re_ohm", "zout_im_ohm"))
-    simulate(folder, "core", deck(DECKS / "core.sp", cells))
+    lo_x = tones.read_wrdata(folder / "lo_x.txt").require("lo_x")
+    drive = modelfit.trapezoid(lo_x.time, lo_x["lo_x"])
+    simulate(folder, "core", deck(DECKS / "core.sp", cells, {
+        ".param lo_low=0 lo_high={vdd} lo_edge=25p":
+            f".param lo_low={drive.low:.6g} lo_high={drive.high:.6g} lo_edge={drive.edge:.6g}"}))
     simulate(folder, "macro", deck(DECKS / "macro.sp", cells))
+    simulate(folder, "low_lo", deck(DECKS / "low_lo.sp", cells))
 
     # FIT
     parameters, wake, fit_figures = fit(folder, stimulus, vdd, ports)
+    fit_figures.update({"lo_x_low_v": drive.low, "lo_x_high_v": drive.high, "lo_x_edge_ps": drive.edge * 1e12})
     card = folder / "model_parameters.inc"
     card.write_text(f"* fitted by benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
                     + parameters.spice())

@@ -273,3 +273,17 @@ Schematic devices slower than extracted ones
   schematic core against 0.174 to 0.900 V extracted, and a schematic with pre_layout=0 gave 0.178 to 0.900 V.
   This is where we now place most of the schematic's lower gain against the merged extraction (the mixer
   bench at slow_hot reads -9.59 dB on the schematic and -8.64 dB extracted). It was not traced device by device.
+
+Model commutation from the LO path's gain
+  The model's tanh slope first came from the LO path's small-signal gain at 5.8 GHz. After stage 1's change
+  that gain fell to about 6 at tt, and the model then lost 1.6 dB from +3 to -6 dBm of LO where the
+  transistors lose 0.03 dB. Matching the fundamental of lo_x, and then of the switches' driver output, at
+  -10 dBm did little better (2.3 dB against 0.34 dB at slow_hot), and a second tanh stage in cascade could not
+  be fitted, because the family is sharpest at a middle value of its second drive. The gain does not follow
+  the drive's fundamental, since the quad needs only enough overdrive to switch. The slope now comes from the
+  whole macro's own loss of gain from +3 to -6 dBm in a steady-state run, so the model's gain at -6 dBm is a
+  fit and its gain at +3 dBm is still a prediction from the core.
+
+Bench reference at twice its current
+  The model's port run fed each of its two macros from a 100 uA copy of the bench reference in place of
+  50 uA, so the buffer's output impedance was read at twice its tail current. The reference is 50 uA.

@@ -13,8 +13,8 @@ Each effect is one line of the model:
 
 - Baseband port: a differential resistance ``rin`` in parallel with ``cin``. With the 100 ohm source
   these two set the baseband pole.
-- Commutation: ``c = tanh(k_lo * v(lo))``, with 50 ohm from lo to vss. The slope ``k_lo`` is twice the LO
-  path's small-signal gain over the supply, so the chain's output swings vdd/2 either side once it clips.
+- Commutation: ``c = tanh(k_lo * v(lo))``, with 50 ohm from lo to vss. The slope ``k_lo`` makes the
+  conversion at -6 dBm of LO, over that at +3 dBm, equal to the whole macro's.
 - Conversion and compression: the product ``x = gain * c * v(bbp, bbn)`` passes a Rapp curve,
   ``x / (1 + |x / v_sat|^(2 p))^(1 / 2p)``.
 - Feedthrough: ``a_ft * c`` is added to the open-circuit output.
@@ -44,19 +44,24 @@ one:
 
    * - Run (benches/model/)
      - What it gives
-   * - ports.sp, small signal at the operating point
-     - ``k_lo`` from the gain from lo to lo_x at 5.8 GHz; ``rout`` from the RF pins' impedance at 5.95 GHz
-       with the load removed
-   * - core.sp, the core with its bias and baseband blocks, lo_x from a 25 ps square, three levels
+   * - ports.sp, small signal at the operating point, then +3 dBm of LO for 10 ns
+     - ``rout`` from the RF pins' impedance at 5.95 GHz with the load removed; lo_x's levels and 20 to 80 %
+       edge time, for the core runs. The small-signal gain from lo to the nMOS switches' driver is printed
+       as k_lo_small_signal_per_v
+   * - core.sp, the core with its bias and baseband blocks, lo_x from a trapezoid with the LO path's levels
+       and edges, three baseband levels
      - ``rin`` and ``cin`` from the baseband port's voltage and current at 150 MHz; ``gain`` from the USB
        over the port voltage at -15 dBm, with the load and ``rout`` divided out; ``a_ft`` from the LO tone;
        ``v_sat`` and ``p`` from the compression at -5 and +1 dBm
    * - macro.sp, the whole macro woken at 1 ns and put to sleep at 55 ns
      - ``tau_on`` and ``wake_width`` from the rising envelope; ``tau_off`` from the falling one
+   * - low_lo.sp, the whole macro in steady state with the LO at -6 dBm
+     - ``k_lo`` from its gain over the gain of macro.sp (+3 dBm)
 
-The conversion gain is taken with an ideal commutation from the core run, so the model's gain is a
-prediction and never a copy of the whole macro's. The macro run gives the envelopes' shapes only, each
-as a share of its own settled response, read LO period by LO period. ``wake_threshold`` is held at 0.5,
+The conversion gain is taken from the core driven as the LO path drives it, but not by the LO path itself, so
+the model's gain at +3 dBm of LO is a prediction from the two blocks and never a copy of the whole macro's. The macro runs give the envelopes' shapes, each as
+a share of its own settled response read LO period by LO period, and the loss of gain at -6 dBm as a ratio.
+The model's gain at -6 dBm is therefore a fit. ``wake_threshold`` is held at 0.5,
 because a delay and a rise time fix only two of the three wake parameters.
 
 Comparison

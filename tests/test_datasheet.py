@@ -17,9 +17,16 @@ def write_values(runs, name, text):
     (folder / "values.csv").write_text(text)
 
 
+def test_places_of_samples_and_supplies():
+    assert datasheet.corner_of("slow_cold vdd=1.32") == "slow_cold"
+    assert datasheet.corner_of("fast_hot sample 12") == "fast_hot"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_of("nokit_sample_1")
+
+
 def test_values_groups_rows_and_keeps_samples(tmp_path):
     write_values(tmp_path, "cutring", HEADER + "gain,tt,-5.8,dB,schematic\ngain,slow_hot,-8.4,dB,schematic\n"
-                 "lo_ft_mismatch,tt_sample_3,-19.3,dBc,schematic\n")
+                 "lo_ft_mismatch,tt sample 3,-19.3,dBc,schematic\n")
     table = datasheet.values(tmp_path, "cutring")
     assert table["gain"] == [("tt", -5.8, "dB", "schematic"), ("slow_hot", -8.4, "dB", "schematic")]
     assert datasheet.corner_of(table["lo_ft_mismatch"][0][0]) == "tt"
@@ -44,12 +51,12 @@ def test_result_row_takes_min_typical_and_max_in_either_order(order):
     table = {"gain": entries[::order]}
     limits = {"gain": {"name": "gain", "min": -12, "unit": "dB", "about": "USB gain"}}
     items = {"gain": {"status": "pass"}}
-    [line] = datasheet.result_rows("cutring", limits, items, table, "extracted")
+    [line] = datasheet.result_rows(limits, items, table)
     cells = [cell.strip() for cell in line.strip("|").split("|")]
     assert cells[:7] == ["gain", "USB gain", "at least -12 dB", "-8.40", "-5.80", "-5.40",
-                         "tt, slow_hot, fast_cold"]
+                         ", ".join(where for where, *_ in entries[::order])]
     assert cells[7] == "pass"
-    assert datasheet.result_rows("cutring", limits, items, table, "schematic") == []
+    assert datasheet.result_rows(limits, items, {}) == []
 
 
 def test_printed_reads_a_post_log_and_refuses_a_missing_one(tmp_path):

@@ -224,3 +224,64 @@ def test_parameter_card_names_every_parameter():
     for name in ("rin=400", "cin=2e-12", "k_lo=25", "gain=1.2", "v_sat=0.5", "a_ft=0.001", "rout=45",
                  "tau_on=5e-09", "tau_off=2e-10", "wake_threshold=0.55", "wake_width=0.04", "p_rapp=2"):
         assert f" {name}" in card
+
+
+# COMMUTATION FROM THE LOSS AT LOW LO
+
+LOW_PIN, HIGH_PIN = 0.158, 0.447
+
+
+@pytest.mark.parametrize("slope", [3.0, 8.0, 20.0])
+def test_commutation_slope_recovers_a_tanh_from_its_loss(slope):
+    ratio = modelfit.tanh_fundamental(slope * LOW_PIN) / modelfit.tanh_fundamental(slope * HIGH_PIN)
+    assert modelfit.commutation_slope_from_loss(ratio, LOW_PIN, HIGH_PIN) == pytest.approx(slope, rel=1e-4)
+
+
+def test_a_larger_loss_needs_a_softer_commutation():
+    soft = modelfit.commutation_slope_from_loss(10 ** (-0.6 / 20), LOW_PIN, HIGH_PIN)
+    sharp = modelfit.commutation_slope_from_loss(10 ** (-0.3 / 20), LOW_PIN, HIGH_PIN)
+    assert soft < sharp
+
+
+def test_no_loss_takes_a_square_commutation():
+    assert modelfit.commutation_slope_from_loss(1.002, LOW_PIN, HIGH_PIN) == pytest.approx(
+        modelfit.DRIVE_RANGE[1] / HIGH_PIN)
+
+
+def test_commutation_slope_refuses_swapped_levels_or_no_gain():
+    with pytest.raises(modelfit.FitError):
+        modelfit.commutation_slope_from_loss(0.9, HIGH_PIN, LOW_PIN)
+    with pytest.raises(modelfit.FitError):
+        modelfit.commutation_slope_from_loss(0.0, LOW_PIN, HIGH_PIN)
+    with pytest.raises(modelfit.FitError):
+        modelfit.commutation_slope_from_loss(1e-3, LOW_PIN, HIGH_PIN)
+
+
+# LO_X DRIVE
+
+@pytest.mark.parametrize("edge", [30e-12, 60e-12])
+def test_trapezoid_recovers_levels_and_edges(edge):
+    step, period = 1e-12, 1 / 5.8e9
+    time = np.arange(5000) * step
+    phase = np.mod(time, period)
+    half = period / 2
+    wave = np.where(phase < edge, phase / edge,
+                    np.where(phase < half, 1.0,
+                             np.where(phase < half + edge, 1 - (phase - half) / edge, 0.0)))
+    values = 0.15 + 0.75 * wave
+    drive = modelfit.trapezoid(time, values)
+    assert drive.low == pytest.approx(0.15, abs=1e-3)
+    assert drive.high == pytest.approx(0.90, abs=1e-3)
+    assert drive.edge == pytest.approx(edge, rel=0.05)
+
+
+def test_trapezoid_refuses_a_still_or_broken_drive():
+    time = np.arange(100) * 1e-12
+    with pytest.raises(modelfit.FitError):
+        modelfit.trapezoid(time, np.full(100, 0.6))
+    with pytest.raises(modelfit.FitError):
+        modelfit.trapezoid(time[:5], np.arange(5.0))
+    values = np.sin(2 * np.pi * 5.8e9 * time)
+    values[10] = np.nan
+    with pytest.raises(modelfit.FitError):
+        modelfit.trapezoid(time, values)

@@ -1,4 +1,4 @@
-cutring model fit, the core with its bias and baseband blocks and lo_x from a sharp square
+cutring model fit, the core with its bias and baseband blocks and lo_x from a trapezoid
 .param fbb=150e6 flo=5.8e9 pin_dbm=-15
 
 * SUPPLIES
@@ -15,11 +15,11 @@ iref_gen ref_d 0 50u
 xrefd ref_d ref_d vdd_bench vdd_bench sg13_lv_pmos w=80u l=2u ng=8
 xrefo iref ref_d vdd_bench vdd_bench sg13_lv_pmos w=80u l=2u ng=8
 
-* LO_X FROM A SHARP SQUARE
-* The conversion gain is taken with an ideal commutation, so the LO path enters the model only through its
-* own small-signal gain.
-vlo lo0 0 pulse(0 {vdd} 0 25p 25p {0.5/flo-25p} {1/flo})
-rlo lo0 lo_x 25
+* LO_X AS THE LO PATH DRIVES IT
+* A trapezoid with the levels and edges that the LO path gives lo_x at this corner (ports.sp), from a low
+* impedance, so the conversion gain is taken with the real drive and without the chain's own response.
+.param lo_low=0 lo_high={vdd} lo_edge=25p
+vlo lo_x 0 pulse({lo_low} {lo_high} 0 {lo_edge} {lo_edge} {0.5/flo-lo_edge} {1/flo})
 
 * BASEBAND FROM A FLOATING 100 OHM SOURCE
 vbb bb_s1 bb_s2 sin(0 {sqrt(8*100*1e-3*10**(pin_dbm/10))} {fbb})

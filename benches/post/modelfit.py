@@ -11,6 +11,9 @@ SQUARE_USB = 2.0 / math.pi        # USB per baseband volt of a +-1 square commut
 SQUARE_FUNDAMENTAL = 4.0 / math.pi
 VSAT_RANGE_V = (1e-3, 1e3)
 RAPP_P_RANGE = (0.2, 20.0)
+DRIVE_RANGE = (1e-2, 1e2)        # tanh argument at the high LO's peak
+EDGE_SHARE = 0.2                 # edges timed from 20 to 80 % of the swing
+LEVEL_PERCENTILE = 1.0           # drive levels, clear of single-sample overshoot
 UNCOMPRESSED = 0.9999             # a ratio above this has no compression to fit
 TAU_RANGE_S = (1e-12, 200e-9)
 ENVELOPE_MASK = 0.5               # share of the largest settled response where the envelope is read
@@ -74,8 +77,68 @@ def feedthrough(lo_tone, rout, frequency, **load):
     return abs(lo_tone) / SQUARE_FUNDAMENTAL * abs(load_z + rout) / abs(load_z)
 
 
+def tanh_fundamental(drive, points=512):
+    """Fundamental of tanh(drive sin) over that of a +-1 square."""
+    phase = 2.0 * math.pi * (np.arange(points) + 0.5) / points
+    return 2.0 * np.mean(np.tanh(drive * np.sin(phase)) * np.sin(phase)) / SQUARE_FUNDAMENTAL
+
+
+def commutation_slope_from_loss(ratio, low_pin, high_pin):
+    """tanh slope (1/V) whose conversion at the low LO pin amplitude, over that at the high one, is ratio.
+
+    A ratio of one or more, no loss at the low LO, takes the end of the range, a commutation as sharp as a square.
+    """
+    if not 0 < low_pin < high_pin:
+        raise FitError("the low LO must be below the high one, both positive")
+    if not (ratio > 0 and math.isfinite(ratio)):
+        raise FitError(f"gain ratio {ratio:.4g} between the LO levels is not positive")
+
+    def conversion(slope):
+        return tanh_fundamental(slope * low_pin) / tanh_fundamental(slope * high_pin)
+
+    low, high = (math.log(value / high_pin) for value in DRIVE_RANGE)
+    if conversion(math.exp(high)) <= ratio:
+        return math.exp(high)
+    if conversion(math.exp(low)) >= ratio:
+        raise FitError(f"a gain ratio of {ratio:.4g} is beyond a tanh commutation")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if conversion(math.exp(middle)) < ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp(0.5 * (low + high))
+
+
+@dataclass(frozen=True)
+class Drive:
+    low: float       # V
+    high: float      # V
+    edge: float      # s, 0 to 100 % of a linear ramp
+
+
+def trapezoid(time, values, share=EDGE_SHARE):
+    """Levels and linear-ramp edge time of a periodic drive, from its extremes and its 20 to 80 % crossings."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 16 or not np.all(np.isfinite(values)):
+        raise FitError("the drive needs a finite record of 16 samples or more")
+    low, high = (float(value) for value in np.percentile(values, [LEVEL_PERCENTILE, 100 - LEVEL_PERCENTILE]))
+    swing = high - low
+    if not swing > 0:
+        raise FitError("the drive does not move")
+    lower, upper = low + share * swing, high - share * swing
+    rise_low, fall_low = crossings(time, values, lower)
+    rise_high, fall_high = crossings(time, values, upper)
+    rises = [min((later - earlier for later in rise_high if later > earlier), default=None) for earlier in rise_low]
+    falls = [min((later - earlier for later in fall_low if later > earlier), default=None) for earlier in fall_high]
+    edges = [value for value in rises + falls if value is not None]
+    if len(edges) < 4:
+        raise FitError("the drive has fewer than two rising and two falling edges")
+    return Drive(low, high, float(np.median(edges)) / (1.0 - 2.0 * share))
+
+
 def commutation_slope(lo_gain, vdd):
-    """tanh slope that matches the chain's small-signal gain into a swing of vdd/2 either side."""
+    """tanh slope that matches the LO path's small-signal gain into a swing of vdd/2 either side."""
     if not (lo_gain > 0 and vdd > 0):
         raise FitError(f"LO gain {lo_gain:.4g} and supply {vdd:.4g} V must be positive")
     return 2.0 * lo_gain / vdd
