@@ -12,9 +12,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
-CONFIGURATIONS = ("cutring", "cutring_core")
-VIEWS = {"layout": "extracted", "extracted": "extracted", "schematic": "schematic"}
-SAMPLE = re.compile(r"([a-z]+(?:_[a-z]+)?)(?:_sample_(\d+))?")
+CONFIGURATIONS = ("cutring", "cutring_core", "cutring_schematic")
+SAMPLE = re.compile(r"([a-z]+(?:_[a-z]+)?)(?: sample (\d+)| (vdd=[0-9.]+))?")
+STRETCH = re.compile(r"stretch row (\w+), (met|missed)\b")
 FIGURE = re.compile(r"(?m)^\s*([a-z]\w*) = (-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -25,12 +25,19 @@ class DatasheetError(Exception):
 # RESULTS
 
 def limits(name):
-    path = ROOT / "signoff" / f"{name}.limits.toml"
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    return {row["name"]: row for row in table.get("spec", [])}
+    """Rows of a configuration: the locked limits file of its name, where there is one, and its own."""
+    rows = {}
+    for path in (ROOT / "signoff" / f"{name}.limits.toml", ROOT / "signoff" / f"{name}.toml"):
+        if not path.is_file():
+            continue
+        try:
+            table = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        rows.update((row["name"], row) for row in table.get("spec", []))
+    if not rows:
+        raise DatasheetError(f"no specification row for {name} in signoff/")
+    return rows
 
 
 def report(runs, name):
@@ -42,7 +49,11 @@ def report(runs, name):
     spec = data.get("checks", {}).get("spec")
     if not spec or "items" not in spec:
         raise DatasheetError(f"{path} has no spec check")
-    return data, {item["name"]: item for item in spec["items"]}
+    stretch = {}
+    for note in spec.get("notes", []):
+        if match := STRETCH.match(note):
+            stretch[match.group(1)] = match.group(2)
+    return data, {item["name"]: item for item in spec["items"]}, stretch
 
 
 def values(runs, name):
@@ -77,7 +88,7 @@ def printed(runs, name, bench, corner):
 
 
 def corner_of(where):
-    """Corner of a values.csv place; a mismatch sample reads CORNER_sample_N."""
+    """Corner of a values.csv place; a mismatch sample reads 'CORNER sample N', a row at another supply 'CORNER vdd=V'."""
     match = SAMPLE.fullmatch(where)
     if not match or match.group(1) not in CORNERS:
         raise DatasheetError(f"unknown place {where!r} in values.csv")
@@ -103,24 +114,28 @@ def number(value):
     return f"{value:.2f}" if abs(value) >= 1 else f"{value:.3g}"
 
 
-def result_rows(name, spec_limits, items, table, view):
+def result_rows(spec_limits, items, table, names=None, stretch=None):
+    """One line for each row that the run judged, in the order of the limits file, or of names."""
     lines = []
-    for row_name, row in spec_limits.items():
-        entries = [entry for entry in table.get(row_name, []) if VIEWS.get(entry[3]) == view]
+    stretch = stretch or {}
+    for row_name in names or spec_limits:
+        row = spec_limits[row_name]
+        entries = table.get(row_name, [])
         if not entries:
             continue
-        nominal = [value for where, value, _, _ in entries if where in CORNERS]
-        samples = [value for where, value, _, _ in entries if where not in CORNERS]
+        values = [value for _, value, _, _ in entries]
         typical = next((value for where, value, _, _ in entries if where == "tt"), None)
-        every = nominal + samples
         status = items.get(row_name, {}).get("status", "not judged")
         if row.get("stretch"):
-            status = f"{status} (stretch, gates nothing)"
-        where = ", ".join(sorted({corner_of(where) for where, *_ in entries}, key=CORNERS.index))
+            status = f"{stretch.get(row_name, 'not judged')} (stretch, gates nothing)"
+        samples = [where for where, *_ in entries if SAMPLE.fullmatch(where) and SAMPLE.fullmatch(where).group(2)]
+        places = [where for where, *_ in entries if where not in samples]
+        where = ", ".join(places) if len(places) < len(CORNERS) else "every corner"
         if samples:
-            where += f", {len(samples)} mismatch samples"
-        lines.append(f"| {row_name} | {row.get('about', '')} | {limit_text(row)} | {number(min(every))} |"
-                     f" {number(typical)} | {number(max(every))} | {where} | {status} |")
+            corners = ", ".join(sorted({corner_of(place) for place in samples}, key=CORNERS.index))
+            where = (f"{where}, " if where else "") + f"{len(samples)} mismatch samples at {corners}"
+        lines.append(f"| {row_name} | {row.get('about', '')} | {limit_text(row)} | {number(min(values))} |"
+                     f" {number(typical)} | {number(max(values))} | {where} | {status} |")
     return lines
 
 
@@ -194,7 +209,7 @@ def wake_cycles():
 
 
 def ft_mismatch_plot(table, path):
-    samples = [(where, value) for where, value, _, _ in table.get("lo_ft_mismatch", []) if where not in CORNERS]
+    samples = [(where, value) for where, value, _, _ in table.get("lo_ft_mismatch", []) if " sample " in where]
     if not samples:
         raise DatasheetError("values.csv holds no mismatch sample of lo_ft_mismatch")
     import matplotlib
@@ -215,8 +230,8 @@ def ft_mismatch_plot(table, path):
 
 
 def render(runs, results, commit):
-    data, items, table, spec_limits = results["cutring"]
-    core_data, core_items, core_table, core_limits = results["cutring_core"]
+    stretch, items, table, spec_limits = results["cutring"]
+    _, core_items, core_table, core_limits = results["cutring_core"]
     run_name = (f"`signoff run signoff/cutring.toml` and `signoff run signoff/cutring_core.toml`, made by .ci/run on a"
                 f" clean clone of commit {commit}")
 
@@ -242,33 +257,42 @@ def render(runs, results, commit):
     lines += [f"| {item} | {value} |" for item, value in CONDITIONS] + [""]
 
     # RESULTS
+    _, schematic_items, schematic_table, schematic_limits = results["cutring_schematic"]
+    logic = [name for name in spec_limits if name.startswith("logic_")]
+    transistor = [name for name in spec_limits if name not in logic and name != "model_gain"]
     lines += ["## Results", "",
-              f"Every table below comes from {run_name}. Min, typical and max run over the corners where the"
-              " row is held (and its mismatch samples), and the status is signoff's. The five corners pair"
-              " process, supply, temperature and passives as signoff/cutring.limits.toml gives them.", ""]
-    for view, title in (("extracted", "Extracted core"), ("schematic", "Schematic")):
-        rows = result_rows("cutring", spec_limits, items, table, view)
-        rows += result_rows("cutring_core", core_limits, core_items, core_table, view)
-        if not rows:
-            continue
-        note = (" The core is simulated from its extracted netlist and the other four blocks from their"
-                " schematics." if view == "extracted" else " Every block is simulated from its schematic.")
-        lines += [f"### {title}", "", note.strip(), "", *HEADER, *rows, ""]
+              f"Every table below comes from {run_name}, and a third configuration,"
+              " `signoff run signoff/cutring_schematic.toml`, in the same run. Min, typical and max run over the"
+              " corners where the row is held and its mismatch samples, and the status is signoff's. The corners"
+              " pair process, supply, temperature and passives as signoff/cutring.limits.toml gives them.", "",
+              "### Extracted core", "",
+              "The core (drivers, gate networks, switch quad and buffer) is simulated from its extracted layout,"
+              " with parallel fingers merged (make extract), and the bias, baseband network and LO path from their"
+              " schematics. signoff/cutring.toml, and signoff/cutring_core.toml for the core with its own bench"
+              " (last row).", "", *HEADER, *result_rows(spec_limits, items, table, transistor, stretch),
+              *result_rows(core_limits, core_items, core_table), "",
+              "### Schematic", "",
+              "Every block, the core too, from its schematic, mixer bench only (signoff/cutring_schematic.toml). The"
+              " kit's MOS model widens the gate overlap of schematic devices (pre_layout), so the schematic reads"
+              " less gain than the merged extraction (doc/failures.rst).", "",
+              *HEADER, *result_rows(schematic_limits, schematic_items, schematic_table), ""]
 
-    model_rows = [line for line in result_rows("cutring", {"model_gain": spec_limits["model_gain"]}, items, table,
-                                               "schematic") + result_rows("cutring", {"model_gain": spec_limits[
-                                                   "model_gain"]}, items, table, "extracted")]
     _, _, model_gain = worst(runs, "cutring", "model", "gain_model_db")
     _, _, transistor_gain = worst(runs, "cutring", "model", "gain_transistor_db")
     lines += ["### Model", "",
-              "The Verilog-A model (model/cutring.va) is fitted at each corner from block runs and compared with the"
-              " whole macro on USB gain (model bench, doc/model.rst).", "", *HEADER, *model_rows, "",
-              "| corner | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS),
+              "The Verilog-A model (model/cutring.va) is fitted at each corner from block runs and run in the whole"
+              " macro's fixture (model bench, doc/model.rst). Its gain is compared with the transistors' in the same"
+              " run, with the core extracted.", "", *HEADER, *result_rows(spec_limits, items, table, ["model_gain"]),
+              "", "| corner | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS),
               "| model gain (dB) | " + " | ".join(number(model_gain.get(corner)) for corner in CORNERS) + " |",
               "| transistor gain (dB) | " + " | ".join(number(transistor_gain.get(corner)) for corner in CORNERS)
               + " |", "",
               "The long records on the model (two tones, wide compression, bursts, gain against LO power) are in"
-              " doc/records.rst, with the command that made them.", ""]
+              " doc/records.rst with the command that made them.", "",
+              "### Wake sequencer", "",
+              "cutring_ctrl in Icarus and in ngspice against the model (ctrl_sim), and through the kit's stock"
+              " OpenROAD flow, timed at its slow and fast Liberty with a 5 % derate (ctrl_flow). These run once,"
+              " with no corner.", "", *HEADER, *result_rows(spec_limits, items, table, logic), ""]
 
     # CURVES
     count, least, most = ft_mismatch_plot(table, ROOT / "doc" / "ft_mismatch.png")
@@ -321,8 +345,8 @@ def main():
 
     results = {}
     for name in CONFIGURATIONS:
-        data, items = report(runs, name)
-        results[name] = (data, items, values(runs, name), limits(name))
+        data, items, stretch = report(runs, name)
+        results[name] = (stretch, items, values(runs, name), limits(name))
 
     text = render(runs, results, args.commit or commit_of())
     Path(args.out).write_text(text)

@@ -140,40 +140,38 @@ Planted fault
 -------------
 
 tests/faults/lo_in_feedback_short.patch draws the LO input stage's feedback resistors a tenth as long as
-intended. The model bench on the patched copy (signoff sim signoff/cutring.toml model, extracted core)
-shows the model's LO slope following the weaker LO path, and the agreement row failing where the LO no
-longer switches the quad hard:
+intended. Sign-off plants it and expects the gain row to fail, which it does at slow_hot, where the whole
+macro falls to about -27 dB (model bench's transistor run on the patched copy). The model bench on the
+patched copy (``signoff sim signoff/cutring.toml model``, extracted core) shows the model's LO figures
+falling with the slip:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - k_lo (1/V), clean
-     - k_lo (1/V), patched
-     - Transistors, patched (dB)
-     - Model, patched (dB)
-     - gain_error_db, patched
-   * - slow_cold
-     - 29.9
-     - 2.47
-     - -10.06
-     - -8.88
-     - 1.18
-   * - slow_hot
-     - 11.4
-     - 0.71
-     - -27.06
-     - -19.95
-     - 7.11
+     - lo_x high (V), clean / patched
+     - k_lo (1/V), clean / patched
+     - model gain (dB), clean / patched
+     - transistor gain (dB), clean / patched
+   * - tt
+     - 1.10 / 0.92
+     - 51.1 / 5.8
+     - -5.88 / -6.86
+     - -5.87 / -6.20
    * - fast_cold
-     - 23.0
-     - 6.48
-     - -5.36
-     - -5.88
-     - 0.52
+     - 1.29 / 1.29
+     - 82.7 / 39.8
+     - -5.40 / -5.42
+     - -5.36 / -5.36
+   * - fast_hot
+     - 1.27 / 1.26
+     - 79.1 / 38.9
+     - -6.59 / -6.61
+     - -6.56 / -6.56
 
-The model follows the fall of the LO drive through k_lo alone, so it predicts part of the loss and not
-its whole. The sign-off run's fault check plants the same patch and expects model_gain to fail.
+At slow_cold and slow_hot the patched bench stops with an error, because the core driven as the weakened
+LO path drives it compresses less at +1 dBm than at -5 dBm and the Rapp fit refuses that. The model is
+then not fitted there, which is why the fault is aimed at the gain row and not at model_gain.
 
 Limits of the model
 -------------------
