@@ -76,7 +76,7 @@ baseband sources and load) and prints:
   periods where the settled response can be read, as a share of the settled level. They are printed and
   not held to a limit.
 
-.. list-table:: Model bench, every corner, extracted core (signoff sim signoff/cutring.toml model)
+.. list-table:: Model bench, every corner, extracted core (make model-params, which runs signoff sim signoff/cutring.toml model)
    :header-rows: 1
 
    * - Corner
@@ -88,50 +88,48 @@ baseband sources and load) and prints:
      - tau_on (ns)
      - tau_off (ns)
    * - tt
-     - -5.81
-     - -5.81
-     - 0.00
+     - -5.87
+     - -5.88
+     - 0.01
      - 0.05
-     - 0.12
-     - 13.4
+     - 0.14
+     - 13.5
      - 0.46
    * - slow_cold
      - -5.65
-     - -5.50
-     - 0.15
-     - 0.11
-     - 0.27
-     - 20.2
+     - -5.67
+     - 0.01
+     - 0.18
+     - 0.29
+     - 20.5
      - 0.69
    * - slow_hot
-     - -8.44
-     - -7.85
-     - 0.59
-     - 0.14
+     - -8.63
+     - -8.53
+     - 0.09
+     - 0.11
      - 0.23
-     - 17.5
-     - 0.73
+     - 17.7
+     - 0.75
    * - fast_cold
      - -5.36
-     - -5.42
-     - 0.06
+     - -5.40
+     - 0.05
      - 0.08
-     - 0.06
+     - 0.05
      - 11.0
      - 0.47
    * - fast_hot
      - -6.55
-     - -6.58
-     - 0.02
+     - -6.59
+     - 0.04
      - 0.11
      - 0.07
      - 11.3
      - 0.46
 
-The model reads high at slow_hot because its gain comes from a core driven by a sharp square, while the
-chain's drivers reach only 78 and 87 % of the supply there. The fall error is largest at the slow corners,
-where the transistors' envelope drops in about one LO period and the model's first-order node needs two
-or three.
+The fall error is largest at the slow corners, where the transistors' envelope drops in about one LO period
+and the model's first-order node needs two or three. The rise error stays under 0.18 of the settled level.
 
 The fitted cards of every corner are kept in model/params (make model-params writes them from the
 bench's own fit). The long records of doc/records.rst run on the tt card.
@@ -176,12 +174,12 @@ then not fitted there, which is why the fault is aimed at the gain row and not a
 Limits of the model
 -------------------
 
-- Gain against LO power. A single tanh with the chain's small-signal slope rounds the commutation more
-  than six clipping stages do. At slow_cold the model loses 0.15 dB from +3 to -6 dBm of LO (slow_cold
-  card, ``python3 benches/records.py --corner slow_cold``), where the transistors lose 0.008 dB (lodrive
-  bench, extracted core). At tt the model loses 0.37 dB.
-- Compression. The model's output 1 dB compression point at tt is -10.71 dBm (doc/records.rst), against
-  -10.88 dBm from the transistors' compression bench on the extracted core. Both the saturation and the
+- Gain against LO power. The model's loss from +3 to -6 dBm of LO is fitted to the whole macro's (0.05 dB at
+  tt, 0.35 dB at slow_hot), so it is no prediction. Between those levels and below -6 dBm the single tanh
+  interpolates and extrapolates. With the tt card the model loses 0.14 dB at -10 dBm (doc/records.rst), which
+  no transistor run checks.
+- Compression. The model's output 1 dB compression point at tt is -10.76 dBm (doc/records.rst), against
+  -10.94 dBm from the transistors' compression bench on the extracted core (sign-off run). Both the saturation and the
   smoothness come from the core's own compression at -5 and +1 dBm, so the agreement is a prediction.
 - Two tones. The fitted smoothness of 1.2 to 1.3 makes the third-order products grow at about 3.5 dB for each
   dB of input, so the intercept depends on the level it is read at. No transistor two-tone run was made
