@@ -1,24 +1,22 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
 import figures  # noqa: E402
 import linearity  # noqa: E402
 import tones  # noqa: E402
+from model import compile_model, simulate  # noqa: E402
 
-SOURCE = ROOT / "model" / "cutring.va"
 PARAMETERS = ROOT / "model" / "params"
-NGSPICE_MINUTES = 30
 STIMULUS = figures.Stimulus()
 
 LO_LEVELS_DBM = list(range(-10, 7, 2))
@@ -61,29 +59,6 @@ class RecordError(Exception):
 
 
 # RUNS
-
-def compile_model(folder):
-    target = folder / "cutring.osdi"
-    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    if done.returncode != 0 or not target.is_file():
-        raise RecordError(f"openvaf could not compile {SOURCE.name}:\n{done.stdout}")
-    return target
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=60 * NGSPICE_MINUTES)
-    except subprocess.TimeoutExpired:
-        raise RecordError(f"{name}: ngspice ran longer than {NGSPICE_MINUTES} minutes") from None
-    (folder / f"{name}.log").write_text(done.stdout)
-    lowered = done.stdout.lower()
-    if done.returncode != 0 or "error" in lowered or "failed" in lowered:
-        raise RecordError(f"{name}: ngspice failed, see {folder / name}.log")
-
 
 def deck(title, folder, osdi, card, vdd, body, control, en="dc {vdd}", baseband=None, lo_dbm=3.0,
          params=""):
