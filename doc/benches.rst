@@ -231,10 +231,10 @@ switches' gate-drain voltage at wake is the closest, 3 mV under it at fast_cold.
 CPU time
 --------
 
-The time of each run, from the run folders of the sign-off made by .ci/run on a clean clone of commit 54a75cb
-(from the deck's start to its log's last write, each ngspice process on one core, eight at a time). The core
-is simulated from its extraction with parallel fingers merged. The whole of .ci/run took 33.5 minutes on 8
-cores, against the 30 minutes aimed at, and the runs together about 214 CPU minutes.
+The time of each run, from the run folders of the sign-off made by .ci/run on a clean clone of commit ec9433c
+(from the deck's start to its run folder's last write, each ngspice process on one core, eight at a time). The
+core is simulated from its extraction with parallel fingers merged. The whole of .ci/run took 18.6 minutes on 8
+cores, within the 30 minutes aimed at, and 116 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -244,31 +244,37 @@ cores, against the 30 minutes aimed at, and the runs together about 214 CPU minu
      - Time a run
    * - mixer
      - 5 corners, and 20 mismatch samples at tt
-     - 160 to 191 s, samples 83 to 100 s
+     - 41 to 43 s, samples 38 to 70 s
    * - lodrive
      - slow_cold (two transients)
-     - 242 s
+     - 85 s
    * - compression
      - 5 corners (eight transients each)
-     - 639 to 906 s
+     - 329 to 415 s
    * - sleep
      - fast_hot
-     - 103 s
+     - 77 s
    * - burst
-     - 5 corners (340 ns and the 50 ns reference)
-     - 785 to 812 s
-   * - burst with the sequencer
-     - tt and slow_cold (345 ns and the 50 ns reference)
-     - 410 and 411 s, two at a time on a shared machine, where the step-driven deck took 352 to 437 s at tt
+     - 5 corners (345 ns with the sequencer and the 50 ns reference)
+     - 333 to 351 s
    * - lo_in_loop
-     - 5 corners (six loops each)
-     - 5 to 8 s
+     - 5 corners and slow_cold at 1.32 V (six loops each)
+     - 3 to 6 s
    * - lo_in_start
      - 5 corners
-     - 297 to 332 s
+     - 141 to 159 s
+   * - model
+     - 5 corners (ports, three core runs, two macro runs, the model run)
+     - 124 to 138 s
+   * - ctrl_sim, ctrl_flow
+     - once each
+     - 28 s, 37 s
    * - core (signoff/cutring_core.toml)
      - 5 corners
-     - 98 to 110 s
+     - 39 to 42 s
+   * - mixer (signoff/cutring_schematic.toml)
+     - 5 corners
+     - 39 to 44 s
 
 burst and compression set the length of the run. The five corners of each start together, so the run lasts
 at least one burst plus one compression run once the eight cores are shared out. The stress block bench is not

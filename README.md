@@ -32,68 +32,70 @@ with its tail and loads) is drawn by layout/core.py, and every bench simulates i
 | en | input | 1.2 V CMOS, high is active |
 | iref | input | 50 uA sunk to vss from the chip's reference generator, open in sleep. The generator must hold 50 uA up to 0.73 V on the pin at 1.08 V (iref_v of the mixer bench, 0.50 V at fast_hot to 0.73 V at slow_cold) |
 
+The wake sequencer cutring_ctrl (rtl/cutring_ctrl.sv) sits in the chip's logic and drives en. Its ports (clk, rst_n,
+tx_on, en, ready) and timing are in doc/sequencer.rst.
+
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 54a75cb, which ran
-`signoff run signoff/cutring.toml` and `signoff run signoff/cutring_core.toml`. The core is drawn, and every
-bench simulates its extracted netlist (Magic's capacitance extraction with parallel fingers merged, see
-doc/design.rst). The other four blocks are simulated from their schematics. The whole-macro run ended
-`SIGNOFF OPEN` and the core's run `SIGNOFF PASS`.
+The figures below come from one run of `.ci/run` on a clean clone of commit ec9433c, which ran
+`signoff run` on signoff/cutring.toml, signoff/cutring_core.toml and signoff/cutring_schematic.toml. The core is
+drawn, and every bench of the first two simulates its extracted netlist (Magic's capacitance extraction with
+parallel fingers merged, see doc/design.rst), with the other four blocks from their schematics. All three runs
+ended `SIGNOFF PASS`, and .ci/run took 18.6 minutes on 8 cores (116 CPU minutes). doc/datasheet.md gives
+every row with its limit, minimum, typical and maximum in one table per view (extracted core, schematic,
+model, sequencer), written by doc/datasheet.py from the same run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| function_tt, function: gain from sleep through wake-up (burst) | at least -12 dB | -5.84 | -5.68 | -8.46 | -5.38 | -6.58 |
-| gain: USB conversion gain (mixer) | at least -12 dB | -5.83 | -5.67 | -8.45 | -5.37 | -6.57 |
+| function_tt, function: gain from sleep through wake-up (burst) | at least -12 dB | -5.90 | -5.69 | -8.64 | -5.38 | -6.58 |
+| gain: USB conversion gain (mixer) | at least -12 dB | -5.89 | -5.68 | -8.64 | -5.37 | -6.57 |
 | gain_stretch (stretch, gates nothing) | at least -8 dB | met | met | missed | met | met |
-| gain_low_lo: gain at -6 dBm LO less gain at +3 dBm (lodrive) | -1 to +1 dB | | -0.008 | | | |
-| op1db: output 1 dB compression (compression) | at least -17 dBm | -10.88 | -11.33 | -13.34 | -10.57 | -10.89 |
-| lo_ft: LO feedthrough (mixer) | at most -20 dBc | -45.8 | -43.9 | -42.3 | -48.2 | -46.5 |
-| lo_ft_mismatch: worst of 20 fixed seeds (mixer) | at most -15 dBc | -19.3 (sample 10) | | | | |
+| gain_low_lo: gain at -6 dBm LO less gain at +3 dBm (lodrive) | -1 to +1 dB | | -0.011 | | | |
+| op1db: output 1 dB compression (compression) | at least -17 dBm | -10.94 | -11.35 | -13.64 | -10.57 | -10.89 |
+| lo_ft: LO feedthrough (mixer) | at most -20 dBc | -45.6 | -43.8 | -42.3 | -48.2 | -46.4 |
+| lo_ft_mismatch: worst of 20 fixed seeds (mixer) | at most -15 dBc | -19.8 (sample 10) | | | | |
 | lo_ft_stretch (stretch, gates nothing) | at most -30 dBc | met | met | met | met | met |
-| power: active power (mixer) | at most 20 mW | 18.57 | | | | |
+| power: active power (mixer) | at most 20 mW | 17.39 | | | | |
 | pd_current: power-down current (sleep) | at most 10 uA | | | | | 4.28 |
-| wakeup: en to gain within 1 dB of settled (burst) | at most 150 ns | 28 | 35 | 32 | 26 | 26 |
-| lo_in_stability: least phase margin of the six LO stages (lo_in_loop) | at least 60 deg | 67.6 | 66.7 | 74.2 | 74.5 | 75.0 |
-| lo_in_startup: supply ramp to every LO stage running (lo_in_start) | at most 150 ns | 17.3 | 17.2 | 16.9 | 5.4 | 5.4 |
-| cutring_core gain: the drawn core alone (core) | at least -12 dB | -5.92 | -5.88 | -8.78 | -5.45 | -6.65 |
+| wakeup: en to gain within 1 dB of settled (burst, en from cutring_ctrl) | at most 150 ns | 28 | 34 | 33 | 27 | 26 |
+| lo_in_stability: least phase margin of the six LO stages (lo_in_loop) | at least 60 deg | 77.0 | 71.4 | 80.0 | 77.9 | 78.7 |
+| lo_in_stability_cold_high_supply: the same at ss, -20 C and 1.32 V | at least 60 deg | | 64.9 | | | |
+| lo_in_startup: supply ramp to every LO stage running (lo_in_start) | at most 150 ns | 23.9 | 17.9 | 18.3 | 5.4 | 5.4 |
+| model_gain: Verilog-A model against the transistors (model) | at most 1 dB | 0.01 | 0.01 | 0.09 | 0.05 | 0.04 |
+| cutring_core gain: the drawn core alone (core) | at least -12 dB | -5.98 | -5.89 | -8.96 | -5.45 | -6.65 |
+| schematic gain: every block from its schematic (cutring_schematic, mixer) | at least -12 dB | -6.17 | -6.14 | -9.59 | -5.54 | -6.74 |
 
-Units are those of the limit. The 20 mismatch seeds are run at tt, where the feedthrough spans -40.1 to
--19.3 dBc. The drawn core is DRC clean and matches its schematic (signoff's drc and lvs), both planted faults
-are caught, and the core measures 71.2 x 143.8 um (10235 um2). Not built yet, and open in
-`signoff/pending`: the Verilog-A model and its row model_gain, the wake sequencer and its five logic rows,
-the two planted faults that need them, and the datasheet.
+Units are those of the limit. The 20 mismatch seeds are run at tt, where the feedthrough spans -39.7 to
+-19.8 dBc. The wake sequencer's rows, run once with no corner, are met: ctrl_sim finds 0 failures and 0 unknown
+outputs, and ready rises 58.6 ns or more after the model's output is within 1 dB of settled (least over the five
+fitted cards); ctrl_flow reads 12.12 ns of setup slack, 0.127 ns of hold slack and 0 route violations. The
+drawn core is DRC clean and matches its schematic, it measures 71.2 x 143.8 um (10235 um2), and all four planted
+faults are caught (iref switch phase by pd_current, a feedback slip in the LO input stage by gain, a quad stub by
+lvs, ready one cycle early by logic_bench). signoff/pending holds no specification row.
 
-Since that run the wake sequencer cutring_ctrl (rtl/, doc/sequencer.rst) has its testbench and reset test, its
-planted fault, and its place in the burst bench, which it now drives. `signoff sim signoff/cutring.toml ctrl_sim
---corner tt` gave 0 failures and 0 unknown outputs (rows logic_bench and logic_reset). The burst bench with the
-sequencer was run at tt and slow_cold only, where it gave -5.84 and -5.68 dB of gain and 28 and 34 ns of
-wake-up (extracted core). The sequencer's flow and its three timing rows are still open.
-
-Over the 20 fixed seeds at slow_hot (`make mismatch`, doc/mismatch_slow_hot.rst, extracted core) the gain
-spans -9.09 to -8.15 dB and the feedthrough -40.9 to -23.6 dBc.
-
-Before the core was drawn, the schematic (commit 764f45d, with its first, smaller wire estimates) gave -10.88 dB of
-gain and -90.5 dBc of feedthrough at its worst corner.
+Over the 20 fixed seeds at slow_hot (`make mismatch`, doc/mismatch_slow_hot.rst, extracted core, recorded before
+the LO chain's stage 1 was changed) the gain spans -9.09 to -8.15 dB and the feedthrough -40.9 to -23.6 dBc.
 
 The plots in doc/ (spectrum.png, compression.png and wakeup.png at tt) are drawn from the same run by
-`python3 doc/plots.py --runs build/signoff/cutring`, and doc/core_layout.png by `make layout-png`.
+`python3 doc/plots.py --runs build/signoff/cutring`, doc/ft_mismatch.png by doc/datasheet.py, gain_vs_lo.png
+and burst_spectrum.png by `make records` on the model, and doc/core_layout.png by `make layout-png`.
 
 The mixer bench also prints the figures behind the design review's findings (same run, extracted core):
 
 | figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| power_mw (all branches) | 18.57 | 15.04 | 15.05 | 21.95 | 22.28 |
-| power_rf_mw / power_lo_mw | 8.42 / 8.61 | 7.52 / 6.45 | 7.50 / 6.29 | 9.38 / 10.50 | 9.30 / 10.71 |
-| drv_n_swing_pct / drv_p_swing_pct | 97 / 101 | 90 / 99 | 78 / 87 | 99 / 101 | 98 / 100 |
-| overdrive_n_mv / overdrive_p_mv | 394 / 402 | 314 / 305 | 241 / 248 | 478 / 489 | 449 / 469 |
-| bb_ft_dbc | -25.7 | -25.1 | -26.0 | -26.4 | -26.0 |
-| rin_bb_ohm | 99.8 | 107.3 | 96.6 | 91.8 | 92.7 |
-| lo_cm_gate_mv | 75.7 | 75.9 | 79.5 | 66.7 | 76.8 |
-| cm_gain_pair | 0.70 | 0.88 | 0.72 | 0.64 | 0.58 |
-| iref_ua / iref_v | 50.2 / 0.61 | 49.2 / 0.73 | 49.5 / 0.70 | 50.8 / 0.53 | 50.8 / 0.50 |
+| power_mw (all branches) | 17.39 | 14.97 | 14.67 | 21.95 | 22.26 |
+| power_rf_mw / power_lo_mw | 8.42 / 7.43 | 7.52 / 6.37 | 7.50 / 5.91 | 9.38 / 10.49 | 9.30 / 10.68 |
+| drv_n_swing_pct / drv_p_swing_pct | 96 / 100 | 90 / 98 | 74 / 84 | 99 / 101 | 98 / 100 |
+| overdrive_n_mv / overdrive_p_mv | 386 / 397 | 313 / 303 | 226 / 233 | 478 / 489 | 448 / 469 |
+| bb_ft_dbc | -25.8 | -24.9 | -25.8 | -26.4 | -26.0 |
+| rin_bb_ohm | 100.0 | 107.3 | 96.8 | 91.8 | 92.7 |
+| lo_cm_gate_mv | 76.3 | 75.8 | 77.9 | 66.7 | 76.9 |
+| cm_gain_pair | 0.70 | 0.88 | 0.72 | 0.64 | 0.57 |
+| iref_ua / iref_v | 50.2 / 0.61 | 49.2 / 0.73 | 49.5 / 0.69 | 50.8 / 0.53 | 50.8 / 0.50 |
 
 Active power is held at tt only. It reaches 22.3 mW at the fast corners, where the specification does not hold
-it. The drivers swing 78 and 87 % of the supply at slow_hot, short of the 90 % aimed at (doc/failures.rst,
+it. The drivers swing 74 and 84 % of the supply at slow_hot, short of the 90 % aimed at (doc/failures.rst,
 Margin for extraction).
 
 ## Tools
