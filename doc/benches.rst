@@ -111,10 +111,12 @@ or leaves a figure out. lo_x is loaded by cutring_core itself (switches on vcm, 
 at slow_cold, the buffer off), so the load follows any resizing of the drivers. lo_in_start uses the same
 load.
 
-The phase margins below, in degrees, are from the sign-off run that the README's results come from (the
-chain on its schematic, lo_x loaded by the extracted core). The first chain, with feedback time constants of
-0.7 ns, read 45 deg for stage 1 and 56 to 57 deg for stages 4 and 5 at tt, under the 60 deg row. The chain's
-feedback is now 0.35 ns (Design failures, Chain stages under 60 deg of phase margin).
+The phase margins below, in degrees, are from the sign-off run of commit ec9433c that the README's results come
+from (the chain on its schematic, lo_x loaded by the extracted core). The first chain, with feedback time
+constants of 0.7 ns, read 45 deg for stage 1 and 56 to 57 deg for stages 4 and 5 at tt, under the 60 deg row.
+The chain's feedback is now 0.35 ns, and stage 1's 0.25 ns (Design failures, Chain stages under 60 deg of phase
+margin, and Chain stage 1 under 60 deg with a cold, high supply). The same run reads 64.9 deg for stage 1 at
+slow_cold with the supply at 1.32 V (row lo_in_stability_cold_high_supply).
 
 .. list-table::
    :header-rows: 1
@@ -126,50 +128,48 @@ feedback is now 0.35 ns (Design failures, Chain stages under 60 deg of phase mar
      - fast_cold
      - fast_hot
    * - lo_in
-     - 81.6
-     - 82.1
-     - 82.3
-     - 79.9
-     - 81.7
-   * - stage1
-     - 67.6
-     - 66.7
-     - 74.2
-     - 74.5
-     - 75.0
-   * - stage2
-     - 80.9
-     - 80.8
-     - 82.9
-     - 79.1
-     - 80.0
-   * - stage3
      - 80.2
-     - 80.4
-     - 83.4
-     - 79.2
-     - 80.3
-   * - stage4
-     - 84.0
+     - 80.6
+     - 80.9
+     - 78.0
+     - 80.0
+   * - stage1
+     - 77.0
+     - 71.4
+     - 80.0
+     - 81.2
      - 81.3
-     - 89.6
-     - 89.7
-     - 90.5
+   * - stage2
+     - 79.8
+     - 79.2
+     - 81.4
+     - 77.9
+     - 78.7
+   * - stage3
+     - 79.9
+     - 80.5
+     - 82.5
+     - 78.4
+     - 79.7
+   * - stage4
+     - 89.1
+     - 81.4
+     - 90.3
+     - 90.7
+     - 91.3
    * - stage5
-     - 85.5
-     - 92.6
-     - 99.4
-     - 92.0
-     - 92.8
-
+     - 90.1
+     - 88.6
+     - 97.7
+     - 91.4
+     - 92.3
 
 Start-up
 --------
 
 lo_in_start takes t_start_ns as the latest settling time of the six stage outputs, and stops with an error
-when any of them is not swinging at the end of the run. In the sign-off run that the README's results come
-from, t_start_ns is 17.3 ns at tt, 17.2 ns at slow_cold, 16.9 ns at slow_hot and 5.4 ns at both fast corners,
-against 150 ns. With the first chain it read 6.2 to 11.7 ns (``signoff sim`` on the schematic, lo_x then loaded
+when any of them is not swinging at the end of the run. In the sign-off run of commit ec9433c, t_start_ns is
+23.9 ns at tt, 17.9 ns at slow_cold, 18.3 ns at slow_hot and 5.4 ns at both fast corners, against 150 ns. With the first chain it read 6.2 to 11.7 ns (``signoff sim`` on the schematic, lo_x then loaded
 by the schematic core).
 
 Gate stress
