@@ -22,7 +22,7 @@ xref_o offn ref_m vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1            ; sources I0 
 xtrip_p trip trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1           ; pMOS diode of the stack, twice the nMOS
 xtrip_n trip trip trip_s vss sg13_lv_nmos w=1u l=0.13u ng=1        ; nMOS diode, minimum length as in the stages
 xtrip_sw trip_s ena vss vss sg13_lv_nmos w=2u l=0.13u ng=1         ; cuts the stack asleep, small drop
-xtrip_m offn trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1           ; subtracts the whole stack current
+xtrip_m offn trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1           ; whole stack current, so the offset stops growing with vdd
 xoff_d offn offn vss vss sg13_lv_nmos w=1u l=0.3u ng=1             ; remainder sets the offset sinks
 xoff_m offp offn vss vss sg13_lv_nmos w=1u l=0.3u ng=1             ; copies it for the pMOS side
 xoff_p offp offp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1             ; gate line of the offset sources

@@ -88,14 +88,14 @@ the plan, the circuit or the benches, and no limit of the specification was ease
      - The model's wake node has a turn-off time of its own, fitted from the whole macro put to sleep with
        the tone running, and its falling envelope is compared with that run LO period by LO period.
      - model bench at every corner: tau_on_ns, tau_off_ns and fall_envelope_error (0.05 to 0.29 of the
-       settled level, printed, no limit); tests of the fit with known rising and falling time constants
+       settled level in the sign-off run of commit ec9433c, printed, no limit); tests of the fit with known rising and falling time constants
    * - S4
      - The model agreement row has only an upper limit. A signed error (model less transistors) of -6 dB would
        pass.
      - major
      - gain_error_db is the absolute difference between model and transistor gain in dB, tested with the model
        both too high and too low.
-     - model_gain at every corner (0.09 dB worst, slow_hot); test_modelfit with the model 0.8 dB high and
+     - model_gain at every corner (0.09 dB worst, slow_hot, sign-off run of commit ec9433c); test_modelfit with the model 0.8 dB high and
        0.8 dB low
    * - A1
      - With extraction-sized loads added to the schematic at slow_hot, the gain fell from -10.88 to -13.53 dB,

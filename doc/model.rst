@@ -25,9 +25,10 @@ Each effect is one line of the model:
   and 1 at 1.
 
 The wake node has a turn-off time of its own because the transistors stop the LO within a few gate delays
-when en falls, far faster than the bias wakes. The rising envelope of the transistors is a delay of 6 to
-9 ns (the LO chain and bias starting) followed by a rise of about 2 ns, which a node with a threshold
-follows and a cascade of equal poles does not.
+when en falls, far faster than the bias wakes. The rising envelope of the transistors is a delay (the LO chain
+and bias starting) followed by a rise of about 2 ns, which a node with a threshold follows and a cascade of
+equal poles does not. At tt the delay is about 7 ns. The fitted node crosses its threshold tau_on times ln 2
+after en, 7.6 ns at fast_cold to 14.2 ns at slow_cold (model bench, sign-off run of commit ec9433c).
 
 The model contains no cross, timer, transition, idtmod or absdelay, since OpenVAF compiles them and gives
 wrong results.

@@ -89,8 +89,8 @@ benches/ctrl/. signoff runs it once, with no corners, since the RTL is simulated
   is held at a DC level, so the output is an LO-rate carrier whose amplitude follows the wake level. Over every
   LO period with ready high the carrier must lie within 1 dB of its settled level, read as the median over the
   35 ns before ready falls, and a card that fails adds one to ``failures``. ``model_wake_margin_ns`` is the
-  time from the carrier's last period outside 1 dB to ready's rise, least over the cards (about 59 ns, at
-  slow_cold, when the cards were written).
+  time from the carrier's last period outside 1 dB to ready's rise, least over the cards (58.6 ns, at
+  slow_cold, in the sign-off run of commit ec9433c).
 
 The script stops with an error when a tool is missing, a testbench does not compile or run, a log holds a
 line it cannot read or a summary that disagrees with its checks, ngspice reports an error, or en and ready
