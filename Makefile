@@ -18,10 +18,10 @@ setup-test: setup
 layout:
 	$(KLAYOUT) -r layout/core.py
 
-# Magic's extraction, then each set of parallel fingers as one device for the benches
+# Magic's extraction, then each set of parallel fingers as m copies of one finger for the benches
 extract: layout
 	signoff extract layout/extract.toml cutring_core
-	$(PYTHON) layout/merge.py build/extracted/cutring_core.spice build/extracted/cutring_core_merged.spice
+	$(PYTHON) layout/fold.py build/extracted/cutring_core.spice build/extracted/cutring_core_folded.spice
 
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py

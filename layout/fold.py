@@ -55,8 +55,10 @@ class Device:
         for key in ("w", "l"):
             if key not in self.params:
                 raise NetlistError(f"{where}: no {key} on {self.name}")
-        self.width = number(self.params["w"], where)
-        self.fingers = int(number(self.params.get("ng", "1"), where))
+        number(self.params["w"], where)
+        if number(self.params.get("ng", "1"), where) != 1 or number(self.params.get("m", "1"), where) != 1:
+            raise NetlistError(f"{where}: {self.name} is already folded, and Magic writes one finger a card")
+        self.copies = 1
         self.swapped = self.drain > self.source
         junction = {key: number(self.params.get(key, "0"), where) for key in ("ad", "as", "pd", "ps")}
         if self.swapped:
@@ -64,27 +66,30 @@ class Device:
             junction["pd"], junction["ps"] = junction["ps"], junction["pd"]
         self.junction = junction
         rest = tuple(sorted((key, value) for key, value in self.params.items()
-                            if key not in ("w", "ng", "ad", "as", "pd", "ps")))
+                            if key not in ("ng", "m", "ad", "as", "pd", "ps")))
         self.key = (self.model.lower(), min(self.drain, self.source), max(self.drain, self.source), self.gate,
                     self.body, rest)
 
     def absorb(self, other):
-        self.width += other.width
-        self.fingers += other.fingers
+        self.copies += 1
         for key in self.junction:
             self.junction[key] += other.junction[key]
 
     def card(self):
+        # The kit's model gives an ng-finger device one finger's outer gate fringe, so a finger set is written
+        # as m copies of one finger, which keeps a fringe on every finger. The junctions are shared out evenly.
         low, high = self.key[1], self.key[2]
-        sizes = [f"w={self.width * 1e6:.6g}u", f"ng={self.fingers}",
-                 f"ad={self.junction['ad'] * 1e12:.6g}p", f"as={self.junction['as'] * 1e12:.6g}p",
-                 f"pd={self.junction['pd'] * 1e6:.6g}u", f"ps={self.junction['ps'] * 1e6:.6g}u"]
-        others = [f"{key}={value}" for key, value in self.key[5]]
+        share = {key: value / self.copies for key, value in self.junction.items()}
+        rest = dict(self.key[5])
+        sizes = [f"w={rest.pop('w')}", f"l={rest.pop('l')}", "ng=1", f"m={self.copies}",
+                 f"ad={share['ad'] * 1e12:.6g}p", f"as={share['as'] * 1e12:.6g}p",
+                 f"pd={share['pd'] * 1e6:.6g}u", f"ps={share['ps'] * 1e6:.6g}u"]
+        others = [f"{key}={value}" for key, value in rest.items()]
         return " ".join([self.name, low, self.gate, high, self.body, self.model, *sizes, *others])
 
 
-def merge(text, source="netlist"):
-    """The netlist with every set of parallel MOS fingers written as one device with ng fingers."""
+def fold(text, source="netlist"):
+    """The netlist with every set of parallel MOS fingers of one size written as m copies of one finger."""
     if not text.strip():
         raise NetlistError(f"{source}: empty")
     lines = cards(text, source)
@@ -109,7 +114,8 @@ def merge(text, source="netlist"):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Writes Magic's extraction with parallel MOS fingers merged.")
+    parser = argparse.ArgumentParser(description="Writes Magic's extraction with each set of parallel MOS fingers "
+                                                 "as m copies of one finger.")
     parser.add_argument("source", help="flat netlist from signoff extract")
     parser.add_argument("target", help="netlist to write")
     args = parser.parse_args()
@@ -117,13 +123,13 @@ def main():
     try:
         if not source.is_file():
             raise NetlistError(f"{source}: no such file")
-        merged = merge(source.read_text(), str(source))
+        folded = fold(source.read_text(), str(source))
     except (NetlistError, UnicodeDecodeError) as error:
-        print(f"merge.py: error: {error}", file=sys.stderr)
+        print(f"fold.py: error: {error}", file=sys.stderr)
         sys.exit(1)
     target = Path(args.target)
     partial = target.with_suffix(".part")
-    partial.write_text(merged)
+    partial.write_text(folded)
     partial.replace(target)
 
 
