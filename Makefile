@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup setup-test layout extract layout-png rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed flow model model-params records datasheet clean
+.PHONY: all setup setup-test layout extract bound layout-png rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed flow model model-params records datasheet clean
 
 all: mixer
 
@@ -22,6 +22,16 @@ layout:
 extract: layout
 	signoff extract layout/extract.toml cutring_core
 	$(PYTHON) layout/fold.py build/extracted/cutring_core.spice build/extracted/cutring_core_folded.spice
+
+# PESSIMISTIC BOUND
+# The folded extraction with the model's contact-to-gate allowance back on (pre_layout=1), at slow_hot
+bound: extract
+	@mkdir -p build/bound
+	sed 's/pre_layout=0/pre_layout=1/' build/extracted/cutring_core_folded.spice > build/extracted/cutring_core_bound.spice
+	@grep -q 'pre_layout=1' build/extracted/cutring_core_bound.spice || { echo "bound: no device carries pre_layout" >&2; exit 1; }
+	signoff sim benches/bound.toml mixer --corner slow_hot | tee build/bound/mixer.log
+	signoff sim benches/bound.toml core --corner slow_hot | tee build/bound/core.log
+	@echo "bound: logs in build/bound"
 
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py

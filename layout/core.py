@@ -67,6 +67,30 @@ def stack(x, y, low, high, t=ID, pad=0.6):
             box(via, x - size, y - size, x + size, y + size, t)
 
 
+def vias(level, x1, y1, x2, y2, t=ID):
+    """An array of one via level filling a box, 0.19 um cuts 0.1 um inside its edges.
+
+    Rows are 0.41 um apart and columns 0.48 um, because an array of more than three rows and columns needs
+    the wider space in one direction.
+    """
+    columns = max(1, int((x2 - x1 - 0.39) / 0.48) + 1)
+    rows = max(1, int((y2 - y1 - 0.39) / 0.41) + 1)
+    left = (x1 + x2 - (columns - 1) * 0.48) / 2
+    bottom = (y1 + y2 - (rows - 1) * 0.41) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + i * 0.48, bottom + j * 0.41
+            box(level, x - 0.095, y - 0.095, x + 0.095, y + 0.095, t)
+
+
+def strap(x1, y1, x2, y2, low, high, t=ID):
+    """The same box on every metal from low to high, joined by full via arrays."""
+    for level in range(METALS.index(low), METALS.index(high) + 1):
+        box(METALS[level], x1, y1, x2, y2, t)
+        if METALS[level] != high:
+            vias(VIAS[level], x1, y1, x2, y2, t)
+
+
 def contacts(x1, y1, x2, y2, t=ID):
     """A row of contacts along the longer side of an area of activ or poly."""
     horizontal = x2 - x1 >= y2 - y1
@@ -171,7 +195,10 @@ tail = Mos("n", "tail", -MOS["tail"][1] * (MOS["tail"][2] + 0.38) / 2 - 0.15, 2.
 tail_left, tail_right = tail.x0, tail.x0 + tail.width
 tail.gates(list(range(tail.fingers)), reach=(tail_left - 1.0, 0.0))
 label("m1", "vtail", tail_left - 0.8, tail.edge(0.33))
-tail.bar(tail.evens(), 2.3, 3.1, tail_left - 1.35, tail_right + 1.35)
+tail.bar(tail.evens(), 2.3, 4.4, tail_left - 1.35, tail_right + 1.35)
+# The tail's 7 mA leaves straight up through every source stripe to a Metal4 vss strap, the pin of this branch.
+strap(tail_left, 2.3, tail_right, 4.4, "m2", "m4")
+label("m4", "vss", 0.0, 3.35)
 tail.bar(tail.odds(), 4.9, 5.7, tail_left, tail_right)
 for t in SIDES:
     box("m2", tail_left - 1.35, 0.2, tail_left - 0.25, 3.1, t)
@@ -216,11 +243,15 @@ for t in SIDES:
         y = 3.3 + k * 0.48
         for x in (-24.42, -29.58):
             box("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095, t)
+    # each load has its own vdd pin on Metal4 over its supply head
+    strap(-30.0, 3.0, -29.2, 13.0, "m2", "m4", t)
     resistor("rg", -16.5, 12.7, t)
     # bgn lands on the upper gate strap, so its bridge is taller
     box("m1", -16.48, 12.27, -13.5, 12.63 if t == ID else 13.15, t)
     stack(-16.25, 16.98, "m1", "m3", t)
 label("m2", "vdd", -29.6, 3.5)
+label("m4", "vdd", -29.6, 8.0)
+label("m4", "vdd", 29.6, 8.0)
 label("m2", "rfn", -24.42, 9.9)
 label("m2", "rfp", 24.42, 11.2)
 box("m3", -33.0, 16.75, 16.55, 17.25)
@@ -354,6 +385,20 @@ for name, device in drivers.items():
     else:
         device.extend(device.evens(), ntap_y + 0.25)
         device.bar(device.odds(), p_bottom + 0.3, p_bottom + 1.3, x1, x2)
+# SUPPLY STRAPS OF THE DRIVERS
+# Sources leave through via columns along each source stripe to Metal2 bars under Metal4 pins, because
+# a 0.16 um Metal1 stripe to the taps would carry several times its current limit.
+n_right = 3.0 + drivers["drvn_n"].width
+p_right = 3.0 + drivers["drvn_p"].width
+drivers["drvp_n"].bar(drivers["drvp_n"].evens(), n_top - 3.3, n_top - 1.7, -9.0, n_right)
+drivers["drvn_n"].bar(drivers["drvn_n"].evens(), n_top - 3.3, n_top - 1.7, -9.0, n_right)
+strap(-9.0, n_top - 3.3, n_right, n_top - 1.7, "m2", "m4")
+label("m4", "vss", -2.0, n_top - 2.5)
+drivers["drvp_p"].bar(drivers["drvp_p"].evens(), p_bottom + 1.7, p_bottom + 3.8, -10.0, p_right)
+drivers["drvn_p"].bar(drivers["drvn_p"].evens(), p_bottom + 1.7, p_bottom + 3.8, -10.0, p_right)
+strap(-10.0, p_bottom + 1.7, p_right, p_bottom + 3.8, "m2", "m4")
+label("m4", "vddlo", -2.0, p_bottom + 2.75)
+
 box("m1", -9.8, n_top + 0.2, 3.0 + drivers["drvn_p"].width - 0.2, p_bottom - 0.2)
 label("m1", "lo_x", -3.0, n_top + 0.6)
 for x in (-13.8, join_n):
