@@ -287,3 +287,18 @@ Model commutation from the LO path's gain
 Bench reference at twice its current
   The model's port run fed each of its two macros from a 100 uA copy of the bench reference in place of
   50 uA, so the buffer's output impedance was read at twice its tail current. The reference is 50 uA.
+
+Views and supply
+----------------
+
+Merged extraction read 3 dB of gain that the layout does not have
+  Every extracted bench simulated the core with each set of Magic's fingers merged into one device with ng
+  fingers. The kit's model gives such a device the outer gate fringe of one finger (cfrw / ng), while Magic's
+  netlist carries one fringe a finger, so the merged netlist dropped (ng - 1) fringes a device. Only Cgs and Cgd
+  moved (the nMOS switch's Cgd 12.7 against 18.6 fF, the pair's 27.2 against 45.6 fF). At slow_hot the core
+  bench read -8.96 dB on the merged netlist and -12.01 dB on signoff's own finger-by-finger netlist, and the
+  mixer bench read -8.64 against -11.72 dB. Each finger set is now written as m copies of one finger
+  (layout/fold.py, make extract), which keeps a fringe on every finger. The core bench reads -7.0966 dB at tt
+  and -12.014 dB at slow_hot on it, against -7.0966 and -12.0135 dB on the finger netlist
+  (``signoff sim`` of the core bench at both corners on each netlist). The view bench holds that agreement
+  in every sign-off run.
