@@ -7,6 +7,10 @@ xdrvn_n drv_n lo_x vss vss sg13_lv_nmos w=14u l=0.13u ng=4 ; took the low level 
 xdrvp_p drv_p lo_x vddlo vddlo sg13_lv_pmos w=64u l=0.13u ng=16 ; twice the nMOS as in drv_n
 xdrvp_n drv_p lo_x vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ; load 2.3x that of drv_n
 
+* SUPPLY DECOUPLING
+* pMOS capacitors beside the drivers, gates on vss, so the drivers' 5.8 GHz current closes inside the macro.
+xdecap vddlo vss vddlo vddlo sg13_lv_pmos w=1200u l=1u ng=240 ; 9.6 pF in five rows of 48, L of 1 um for about 0.6 ohm
+
 * GATE COUPLING
 * Bottom plates face the drivers. Ccn and Ccp are about four times their gate load, so k is 0.8.
 xccn gn drv_n cap_cmim w=22u l=22u ; 0.73 pF against 0.18 pF of nMOS gates and wire, k near 0.8

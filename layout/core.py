@@ -14,7 +14,9 @@ MOS = {
     "clamp": (2.5, 4, 0.13),
     "pair": (4.0, 24, 0.13),  # each side
     "tail": (4.0, 70, 0.26),
+    "decap": (5.0, 48, 1.0),  # each row
 }
+DECAP_ROWS = 5
 CAP = {"ccn": 22.0, "ccp": 33.5, "crf": 30.0}
 RES = {"rbn": (0.5, 1.6), "rbp": (0.5, 1.4), "rg": (0.5, 4.0), "rl": (10.0, 4.6)}
 
@@ -392,11 +394,11 @@ n_right = 3.0 + drivers["drvn_n"].width
 p_right = 3.0 + drivers["drvn_p"].width
 drivers["drvp_n"].bar(drivers["drvp_n"].evens(), n_top - 3.3, n_top - 1.7, -9.0, n_right)
 drivers["drvn_n"].bar(drivers["drvn_n"].evens(), n_top - 3.3, n_top - 1.7, -9.0, n_right)
-strap(-9.0, n_top - 3.3, n_right, n_top - 1.7, "m2", "m4")
+strap(-22.0, n_top - 3.3, 22.0, n_top - 1.7, "m2", "m4")
 label("m4", "vss", -2.0, n_top - 2.5)
 drivers["drvp_p"].bar(drivers["drvp_p"].evens(), p_bottom + 1.7, p_bottom + 3.8, -10.0, p_right)
 drivers["drvn_p"].bar(drivers["drvn_p"].evens(), p_bottom + 1.7, p_bottom + 3.8, -10.0, p_right)
-strap(-10.0, p_bottom + 1.7, p_right, p_bottom + 3.8, "m2", "m4")
+strap(-31.0, p_bottom + 1.7, 31.0, p_bottom + 3.8, "m2", "m4")
 label("m4", "vddlo", -2.0, p_bottom + 2.75)
 
 box("m1", -9.8, n_top + 0.2, 3.0 + drivers["drvn_p"].width - 0.2, p_bottom - 0.2)
@@ -407,6 +409,33 @@ for x in (-13.8, join_n):
 box("m5", -14.6, ccp_top - 1.0, -12.6, p_bottom + 1.3)
 box("m5", join_n - 1.0, ccn_top - 1.0, join_n + 1.0, p_bottom + 1.3)
 box("m5", 0.0, ccn_top - 1.0, join_n + 1.0, ccn_top + 0.6)
+
+# SUPPLY DECOUPLING
+# pMOS capacitors from vddlo to vss in rows above the drivers. Gates go to vss on Metal5 columns that reach
+# the drivers' vss strap, and sources, drains and wells to vddlo on Metal4 columns from the drivers' strap.
+decap_pitch = MOS["decap"][0] + 2.2
+decap_bottom = ntap_y + 1.4
+decap_top = decap_bottom + DECAP_ROWS * decap_pitch
+for t in SIDES:
+    strap(-22.0, n_top - 3.3, -17.0, n_top - 1.7, "m4", "m5", t)
+    box("m5", -22.0, n_top - 3.3, -17.0, decap_top - 1.0, t)
+    box("m4", -31.0, p_bottom + 1.7, -29.0, decap_top - 1.0, t)
+decap_x0 = -(MOS["decap"][1] * (MOS["decap"][2] + 0.38) + 0.3) / 2
+box("nwell", decap_x0 - 0.5, ntap_y, -decap_x0 + 0.5, decap_top - 0.1)
+for row in range(DECAP_ROWS):
+    y0 = decap_bottom + row * decap_pitch
+    decap = Mos("p", "decap", decap_x0, y0, down=True)
+    decap.gates(list(range(decap.fingers)))
+    tap_low = y0 + decap.finger + 0.65
+    tap(decap_x0, tap_low, -decap_x0, tap_low + 0.5, "n")
+    decap.extend(list(range(decap.fingers + 1)), tap_low + 0.25)
+    for t in SIDES:
+        for x in (-21.5, -19.5, -17.5):
+            box("v1", x - 0.095, y0 - 0.425, x + 0.095, y0 - 0.235, t)
+            stack(x, y0 - 0.33, "m2", "m5", t)
+        for x in (-30.5, -29.5):
+            box("v1", x - 0.095, tap_low + 0.155, x + 0.095, tap_low + 0.345, t)
+            stack(x, tap_low + 0.25, "m2", "m4", t)
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/cutring_core.gds")
