@@ -228,6 +228,190 @@ switches' gate-drain voltage at wake is the closest, 3 mV under it at fast_cold.
      - 1.33 / 1.33
      - 1.25 / 1.22
 
+Supply network
+--------------
+
+Magic extracts capacitance only, so the core's supply routing is checked by a bench of our own, supply in
+signoff/cutring_core.toml (benches/supply.py with its branch table benches/supply.toml). It first simulates
+the macro on the fixture as the mixer bench does (LO at +3 dBm, baseband at -15 dBm, from the operating point),
+with the core's three supply pins (vdd, vddlo, vss) joined to the rails through 0 V sources of their own. In
+the folded extraction, the supply terminals of each branch move to a node of their own behind another 0 V
+source, so every branch is measured and no rule shares a pin's current among devices. The currents are
+averaged over 39 LO periods after 10 ns, which is one baseband period to within 1 %. What the pins draw
+outside the branches (bodies, the gp clamp) is printed as a note and is under 0.5 uA at every corner.
+
+The script then traces each supply net in the GDS from its pin label, through Metal1 to TopMetal2 and their
+vias, with KLayout's netlist extractor. Every metal of the net is cut on a grid whose lines are the shapes'
+edges, the edges of the cuts that land on it and a 1 um lattice. Neighbouring cells are joined through their
+common face with the layer's sheet resistance, and each via or contact joins the cells that hold its centre.
+The pin feeds the wire's full cross-section at the label. The branch currents leave through the contacts of
+the net inside the branch's boxes. On Activ, each source island carries one share for every gate that it
+touches, split evenly over its contacts, so an end stripe carries half of an inner one. On GatPoly (resistor
+heads) the contacts share evenly, and the kit's contact bars are split into pieces about two contacts long.
+The network is solved by sparse LU (scipy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Resistance at 27 C
+     - Temperature coefficient
+     - Average current limit
+   * - Metal1
+     - 110 mohm/sq
+     - 3400 ppm/K
+     - 1 mA/um
+   * - Metal2 to Metal5
+     - 88 mohm/sq
+     - 3500 ppm/K
+     - 2 mA/um
+   * - TopMetal1, TopMetal2
+     - 18, 11 mohm/sq
+     - 3700, 3800 ppm/K
+     - 15, 16 mA/um
+   * - Cont on Activ, on GatPoly
+     - 17, 15 ohm
+     -
+     - 0.3 mA
+   * - Via1 to Via4
+     - 9 ohm
+     -
+     - 0.4 mA
+   * - TopVia1, TopVia2
+     - 2.2, 1.1 ohm
+     -
+     - 1.4, 10 mA
+
+The values are the targets of the SG13G2 Process Specification (Rev. 1.2, in the kit under
+libs.doc/doc/SG13G2_os_process_spec.pdf), sections 2.13 (Resistances, Line Width Deltas, Temperature
+Coefficients), 2.14 (Contact & Via Resistances) and 2.15 (Maximum Current Densities, 11 years at 105 C). The
+metals are taken at the corner's temperature. Section 2.15 gives the narrowest lines a fixed 0.36 mA (Metal1
+up to 0.36 um) or 0.6 mA (Metal2 to Metal5 up to 0.3 um). We hold them to the per-um limit as well, which is
+stricter.
+
+The bench prints:
+
+- supply_ratio, the worst item against its limit. A wire's current per um is read across every unbroken run
+  of faces along a grid line, as the current through the run over the run's length, so it is the average
+  over the wire's width at that cut. A via or contact is read on its own current.
+- supply_ir_mv, the largest average drop from a pin to any contact of a branch, the contact's own resistance
+  included, and ir_BRANCH_mv for each branch.
+- i_BRANCH_ma, the branch currents, and ratio_NET, the worst item of each net.
+
+Notes in the log give the place (layer and position) of the worst item, overall and on each net, and the
+contact that sets each branch's drop. The rows are supply_ratio at most 1 at fast_hot (the limits are rated
+at 105 C, and fast_hot is the hot corner with the larger currents) and supply_ir at most 10 mV at every
+corner. 10 mV is about 1 % of the 1.08 V minimum supply, which leaves the chip's grid and package the
+rest of the usual 5 % budget. Every millivolt lost on vddlo or on the drivers' ground also comes off the LO
+swing at the switch gates, where the nMOS overdrive is 226 mV at slow_hot.
+
+The branch table
+~~~~~~~~~~~~~~~~
+
+benches/supply.toml names the cell and its supply nets (each labelled on metal by its own name) and holds one
+[[branch]] a branch. When the core is redrawn, the boxes are moved with the devices. A box that holds no
+contact of its net (or, on Activ, none beside a gate) stops the bench with the branch's name, so a moved device
+is never read as a zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - name
+     - branch name, used in the figures and the node names
+   * - net
+     - one of the nets
+   * - contacts
+     - activ (MOS sources) or poly (resistor heads)
+   * - boxes
+     - list of [x1, y1, x2, y2] in um, in the core's coordinates
+   * - devices
+     - list of {model, gate, drain} patterns for the folded extraction; drain is the channel terminal not on
+       the net, on either side of the card, and a resistor has no gate
+
+Supply mesh
+~~~~~~~~~~~
+
+``make supply-mesh`` writes build/extracted/cutring_core_mesh.spice, the folded extraction with each
+branch's supply terminals on a node of its own and each net reduced to a resistor mesh among its pin and its
+branch nodes (Kron reduction, each branch's contacts joined at its node). The mesh sits inside the same
+.subckt, so the ports do not change. Each resistor carries the tc1 that meets the reduction at 27 and 85 C, so
+ngspice follows the corner's temperature. A configuration whose extracted key points at that file runs any
+bench with the routing's resistance. The core bench at fast_hot read -11.16 dB of gain and -16.7 dBc of LO
+feedthrough on it, against -7.56 dB and -44.1 dBc on the folded extraction, mostly from the drivers' ground
+moving with the LO current.
+
+Figures of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim`` on the core's configuration, with the layout of commit bf66cdc. The drawn network misses
+both rows, which are on the pending list until it is redrawn. At fast_hot the worst item is the vss Metal1 tap
+along the bottom edge, 0.5 um wide, which carries 6 mA (12.1 mA/um) from the tail's left ground at -23 um to
+the pin at the centre. Via1 to Via3 of the drivers'
+ground at -35.0, 131.95 um carry 3.2 mA each (ratio 8.1), and the single Via1 on each side of the switch row's
+n-tap carries the rfp load's 3.5 mA (ratio 8.8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - supply_ratio
+     - 11.1
+     - 9.99
+     - 9.20
+     - 12.3
+     - 12.1
+   * - supply_ir_mv
+     - 223
+     - 158
+     - 159
+     - 259
+     - 296
+   * - drivers' nMOS (drvn_n / drvp_n), mV
+     - 223 / 221
+     - 158 / 157
+     - 145 / 143
+     - 259 / 256
+     - 296 / 293
+   * - drivers' pMOS (drvn_p / drvp_p), mV
+     - 4.6 / 3.1
+     - 2.8 / 2.0
+     - 3.0 / 2.1
+     - 5.1 / 3.4
+     - 7.0 / 4.6
+   * - loads (rlp / rln), mV
+     - 145 / 5.9
+     - 131 / 5.2
+     - 159 / 6.6
+     - 134 / 5.3
+     - 161 / 6.7
+   * - tail, mV
+     - 47
+     - 40
+     - 49
+     - 44
+     - 55
+   * - driver currents (drv_n / drv_p), mA
+     - 0.84 / 1.72
+     - 0.59 / 1.31
+     - 0.44 / 1.01
+     - 1.09 / 2.11
+     - 1.09 / 2.13
+   * - loads (rlp / rln) and tail, mA
+     - 3.51 / 3.51, 7.01
+     - 3.48 / 3.46, 6.94
+     - 3.47 / 3.46, 6.94
+     - 3.55 / 3.56, 7.11
+     - 3.52 / 3.52, 7.05
+
+A run takes 30 to 45 s a corner, almost all of it the transient. The check itself takes about 2 s.
+
 CPU time
 --------
 

@@ -71,7 +71,9 @@ outputs, and ready rises 58.6 ns or more after the model's output is within 1 dB
 fitted cards); ctrl_flow reads 12.12 ns of setup slack, 0.127 ns of hold slack and 0 route violations. The
 drawn core is DRC clean and matches its schematic, it measures 71.2 x 143.8 um (10235 um2), and all four planted
 faults are caught (iref switch phase by pd_current, a feedback slip in the LO input stage by gain, a quad stub by
-lvs, ready one cycle early by logic_bench). signoff/pending holds no specification row.
+lvs, ready one cycle early by logic_bench). signoff/pending held no specification row in that run. It now holds
+the drawn core's two supply rows (supply_ratio and supply_ir), which the core misses until its supply network is
+redrawn (doc/benches.rst, Supply network).
 
 Over the 20 fixed seeds at slow_hot (`make mismatch`, doc/mismatch_slow_hot.rst, extracted core, recorded before
 the LO chain's stage 1 was changed) the gain spans -9.09 to -8.15 dB and the feedthrough -40.9 to -23.6 dBc.
@@ -102,7 +104,7 @@ Margin for extraction).
 
 The project needs these on the machine: ngspice (45) with d_cosim and its Icarus library, Icarus Verilog (13),
 OpenVAF, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under
-`$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, GNU make, Python 3 with numpy, and `signoff`, the sign-off command
+`$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, GNU make, Python 3 with numpy and scipy, and `signoff`, the sign-off command
 installed on the machine (`signoff help`). signoff supplies the kit's models and the corners, extracts the drawn core and checks its DRC
 and LVS, runs every bench at every corner with the fixed-seed mismatch run, and holds each figure to the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
@@ -116,7 +118,8 @@ make test           # tests: set-up with pytest and matplotlib, the GDS, the seq
                     # bench, the tone code's tests, then signoff run on each configuration in signoff/
 ```
 
-`make bench BENCH=burst CORNER=slow_cold` runs one bench at one corner, `make blocks` the block benches,
+`make bench BENCH=burst CORNER=slow_cold` runs one bench at one corner, `make supply-mesh` writes the core's
+extraction with its drawn supply routing as a resistor mesh (doc/benches.rst), `make blocks` the block benches,
 `make crossed` each block's shortest bench at nine crossings of the specification's ranges
 (doc/crossed_corners.rst), `make layout-png` redraws doc/core_layout.png, and `make flow` takes the wake
 sequencer through the stock OpenROAD flow into build/flow (doc/sequencer_flow.rst). The model has three
@@ -135,7 +138,7 @@ mixer at slow_hot over the 20 seeds) and `make settling`. Runs land in `build/`,
 | rtl/ | the wake sequencer cutring_ctrl in SystemVerilog (doc/sequencer.rst) |
 | model/ | the Verilog-A model cutring.va and its fitted parameter cards in params/ (doc/model.rst) |
 | layout/ | core.py draws cutring_core with klayout.db, png.py draws its picture |
-| benches/ | ngspice decks of the specification rows, the shared fixture, the loop bench's command, the model bench (model.py with its decks in model/), the sequencer's testbenches in ctrl/ with their command ctrl_sim.py, the flow's timing bench ctrl_flow.py, the model records (records.py), block benches in blocks/ and the crossed corners (crossed.toml) |
+| benches/ | ngspice decks of the specification rows, the shared fixture, the loop bench's command, the supply network check of the drawn core (supply.py with its branch table supply.toml), the model bench (model.py with its decks in model/), the sequencer's testbenches in ctrl/ with their command ctrl_sim.py, the flow's timing bench ctrl_flow.py, the model records (records.py), block benches in blocks/ and the crossed corners (crossed.toml) |
 | benches/post/ | the tone code and the scripts that turn waveforms and the extraction into figures |
 | flow/ | the OpenROAD flow script of the wake sequencer, its configuration and its SDC |
 | signoff/ | the configurations, the locked rows and the pending list |
