@@ -293,7 +293,8 @@ def net_shapes(layout, top, nets):
         shapes = NetShapes(name, {}, {}, kdb.Region(), [])
         for piece in pieces:
             for item in METALS:
-                shapes.metals.setdefault(item.name, kdb.Region()).insert(l2n.shapes_of_net(piece, metal[item.name], True))
+                shapes.metals.setdefault(item.name, kdb.Region()).insert(
+                    l2n.shapes_of_net(piece, metal[item.name], True))
             for item in VIAS:
                 shapes.vias.setdefault(item.name, kdb.Region()).insert(l2n.shapes_of_net(piece, via[item.name], True))
             shapes.contacts.insert(l2n.shapes_of_net(piece, contact, True))
@@ -846,7 +847,9 @@ def assign(lines, start, end, table):
                 else:
                     continue
                 terminals = [nodes[position - 1] for position in channel]
-                if branch.net not in terminals or pattern.drain not in terminals or (pattern.gate and pattern.gate != gate):
+                if branch.net not in terminals or pattern.drain not in terminals:
+                    continue
+                if pattern.gate and pattern.gate != gate:
                     continue
                 if index in found and found[index][0] != branch.name:
                     raise SupplyError(f"device {words[0]} matches branches {found[index][0]} and {branch.name}")

@@ -14,9 +14,7 @@ import supply  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "supply.py"
 METAL = {metal.name: metal for metal in supply.METALS}
-CUT = {cut.name: cut for cut in supply.VIAS}
 M1_OHM = METAL["Metal1"].sheet_ohm
-VIA_OHM = CUT["Via1"].ohm
 POLY_CONTACT_OHM = supply.CONTACTS["poly"].ohm
 
 POLY, CONT, M1, V1, M2, ACTIV = (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (1, 0)
