@@ -191,7 +191,6 @@ def cap(key, x, y):
 # TAIL AND PAIR
 tap(-35.5, 0.2, 35.5, 0.7, "p")
 stack(-35.0, 0.45, "m1", "m4")
-label("m1", "vss", 0.0, 0.45)
 
 tail = Mos("n", "tail", -MOS["tail"][1] * (MOS["tail"][2] + 0.38) / 2 - 0.15, 2.0, down=True)
 tail_left, tail_right = tail.x0, tail.x0 + tail.width
@@ -246,14 +245,13 @@ for t in SIDES:
         for x in (-24.42, -29.58):
             box("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095, t)
     # each load has its own vdd pin on Metal4 over its supply head
-    strap(-30.0, 3.0, -29.2, 13.0, "m2", "m4", t)
+    strap(-31.2, 3.0, -29.2, 13.0, "m2", "m4", t)
     resistor("rg", -16.5, 12.7, t)
     # bgn lands on the upper gate strap, so its bridge is taller
     box("m1", -16.48, 12.27, -13.5, 12.63 if t == ID else 13.15, t)
     stack(-16.25, 16.98, "m1", "m3", t)
-label("m2", "vdd", -29.6, 3.5)
-label("m4", "vdd", -29.6, 8.0)
-label("m4", "vdd", 29.6, 8.0)
+label("m4", "vdd", -30.2, 8.0)
+label("m4", "vdd", 30.2, 8.0)
 label("m2", "rfn", -24.42, 9.9)
 label("m2", "rfp", 24.42, 11.2)
 box("m3", -33.0, 16.75, 16.55, 17.25)
@@ -375,7 +373,6 @@ drivers = {
 ntap_y = p_bottom + wp + 0.65
 box("nwell", -10.5, p_bottom - 0.31, 3.0 + drivers["drvn_p"].width + 0.5, ntap_y + 0.9)
 tap(-10.0, ntap_y, 3.0 + drivers["drvn_p"].width, ntap_y + 0.5, "n")
-label("m1", "vddlo", -9.0, ntap_y + 0.25)
 join_n = 3.0 + max(drivers["drvn_n"].width, drivers["drvn_p"].width) + 2.0
 for name, device in drivers.items():
     device.gates(list(range(device.fingers)))
@@ -383,28 +380,33 @@ for name, device in drivers.items():
     x1, x2 = (device.x0, join_n + 0.3) if right else (-14.1, device.x0 + device.width)
     if name.endswith("_n"):
         device.extend(device.evens(), tap_y - 0.25)
-        device.bar(device.odds(), n_top - 1.35, n_top - 0.35, x1, x2)
+        device.bar(device.odds(), n_top - 1.0, n_top, x1, x2)
     else:
         device.extend(device.evens(), ntap_y + 0.25)
-        device.bar(device.odds(), p_bottom + 0.3, p_bottom + 1.3, x1, x2)
+        device.bar(device.odds(), p_bottom, p_bottom + 1.0, x1, x2)
 # SUPPLY STRAPS OF THE DRIVERS
 # Sources leave through via columns along each source stripe to Metal2 bars under Metal4 pins, because
-# a 0.16 um Metal1 stripe to the taps would carry several times its current limit.
+# a 0.16 um Metal1 stripe to the taps would carry several times its current limit. The drain bars sit at
+# the far end of each finger and the source stripes carry 0.26 um of Metal1, so the stretch of stripe
+# that feeds the vias stays under 1 mA/um.
 n_right = 3.0 + drivers["drvn_n"].width
 p_right = 3.0 + drivers["drvn_p"].width
-drivers["drvp_n"].bar(drivers["drvp_n"].evens(), n_top - 3.3, n_top - 1.7, -9.0, n_right)
-drivers["drvn_n"].bar(drivers["drvn_n"].evens(), n_top - 3.3, n_top - 1.7, -9.0, n_right)
-strap(-22.0, n_top - 3.3, 22.0, n_top - 1.7, "m2", "m4")
-label("m4", "vss", -2.0, n_top - 2.5)
-drivers["drvp_p"].bar(drivers["drvp_p"].evens(), p_bottom + 1.7, p_bottom + 3.8, -10.0, p_right)
-drivers["drvn_p"].bar(drivers["drvn_p"].evens(), p_bottom + 1.7, p_bottom + 3.8, -10.0, p_right)
-strap(-31.0, p_bottom + 1.7, 31.0, p_bottom + 3.8, "m2", "m4")
-label("m4", "vddlo", -2.0, p_bottom + 2.75)
+for name, device in drivers.items():
+    for n in device.evens():
+        box("m1", device.stripe(n) - 0.13, device.y0, device.stripe(n) + 0.13, device.y0 + device.finger)
+    if name.endswith("_n"):
+        device.bar(device.evens(), n_top - 3.5, n_top - 1.35, -9.0, n_right)
+    else:
+        device.bar(device.evens(), p_bottom + 1.35, p_bottom + 3.8, -10.0, p_right)
+strap(-22.0, n_top - 3.5, 22.0, n_top - 1.35, "m2", "m4")
+label("m4", "vss", -2.0, n_top - 2.4)
+strap(-31.0, p_bottom + 1.35, 31.0, p_bottom + 3.8, "m2", "m4")
+label("m4", "vddlo", -2.0, p_bottom + 2.6)
 
 box("m1", -9.8, n_top + 0.2, 3.0 + drivers["drvn_p"].width - 0.2, p_bottom - 0.2)
 label("m1", "lo_x", -3.0, n_top + 0.6)
 for x in (-13.8, join_n):
-    box("m2", x - 0.3, n_top - 1.35, x + 0.3, p_bottom + 1.3)
+    box("m2", x - 0.3, n_top - 1.0, x + 0.3, p_bottom + 1.0)
     stack(x, n_top + 0.6, "m2", "m5")
 box("m5", -14.6, ccp_top - 1.0, -12.6, p_bottom + 1.3)
 box("m5", join_n - 1.0, ccn_top - 1.0, join_n + 1.0, p_bottom + 1.3)
@@ -417,9 +419,9 @@ decap_pitch = MOS["decap"][0] + 2.2
 decap_bottom = ntap_y + 1.4
 decap_top = decap_bottom + DECAP_ROWS * decap_pitch
 for t in SIDES:
-    strap(-22.0, n_top - 3.3, -17.0, n_top - 1.7, "m4", "m5", t)
-    box("m5", -22.0, n_top - 3.3, -17.0, decap_top - 1.0, t)
-    box("m4", -31.0, p_bottom + 1.7, -29.0, decap_top - 1.0, t)
+    strap(-22.0, n_top - 3.5, -17.0, n_top - 1.35, "m4", "m5", t)
+    box("m5", -22.0, n_top - 3.5, -17.0, decap_top - 1.0, t)
+    box("m4", -31.0, p_bottom + 1.35, -29.0, decap_top - 1.0, t)
 decap_x0 = -(MOS["decap"][1] * (MOS["decap"][2] + 0.38) + 0.3) / 2
 box("nwell", decap_x0 - 0.5, ntap_y, -decap_x0 + 0.5, decap_top - 0.1)
 for row in range(DECAP_ROWS):
