@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup setup-test layout extract bound layout-png supply-mesh rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed flow model model-params records datasheet clean
+.PHONY: all setup setup-test layout extract bound layout-png supply-mesh routed rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed flow model model-params records datasheet clean
 
 all: mixer
 
@@ -39,6 +39,11 @@ layout-png: layout
 # The folded extraction with the drawn supply routing as a resistor mesh, for a bench run that sees it
 supply-mesh: extract
 	$(PYTHON) benches/supply.py --mesh build/extracted/cutring_core_mesh.spice
+
+# The mixer at tt and slow_hot with that mesh in the core
+routed: supply-mesh
+	@mkdir -p build/routed
+	signoff sim benches/routed.toml mixer --corner tt,slow_hot -j 2 | tee build/routed/mixer.log
 
 # WAKE SEQUENCER
 # The burst bench runs it through d_cosim. Icarus needs a timescale there, and the RTL carries none.
