@@ -184,7 +184,7 @@ terminal voltages. The model names as source whichever terminal acts as one at t
 switch changes with the signal, so the larger of the two figures is the one to read. It also prints the largest of them all (stress_max_v), how many exceed the limit
 (stress_over_count) and the margin to it (stress_margin_v). The limit is the thin-oxide rating of the kit's
 low-voltage MOS, |VGS| of at most 1.65 V at 125 C (SG13G2 Process Specification Rev. 1.2, sections 2.1 and
-2.2, in the kit under libs.doc/doc/SG13G2_os_process_spec.pdf). We apply it to the gate-drain voltage too.
+2.2). We apply it to the gate-drain voltage too.
 The kit's standard cells are characterised up to 1.65 V as well.
 
 The first run, ``signoff sim benches/blocks.toml stress --corner fast_cold,fast_hot --samples 0`` on the
@@ -282,8 +282,7 @@ The network is solved by sparse LU (scipy).
      -
      - 1.4, 10 mA
 
-The values are the targets of the SG13G2 Process Specification (Rev. 1.2, in the kit under
-libs.doc/doc/SG13G2_os_process_spec.pdf), sections 2.13 (Resistances, Line Width Deltas, Temperature
+The values are the targets of the SG13G2 Process Specification (Rev. 1.2, in the kit's documentation), sections 2.13 (Resistances, Line Width Deltas, Temperature
 Coefficients), 2.14 (Contact & Via Resistances) and 2.15 (Maximum Current Densities, 11 years at 105 C). The
 metals are taken at the corner's temperature. Section 2.15 gives the narrowest lines a fixed 0.36 mA (Metal1
 up to 0.36 um) or 0.6 mA (Metal2 to Metal5 up to 0.3 um). We hold them to the per-um limit as well, which is
