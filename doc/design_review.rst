@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan.
 They worked concrete cases through it by hand and reported only faults that they could show. A second reading
 of the plan, also by hand, added four cases (S1 to S4). After the first circuit, a reading of the design as
-built added four more (A1 to A4), two of them confirmed with mixer runs at slow_hot. Every case below changed
-the plan, the circuit or the benches, and no limit of the specification was eased for any of them.
+built added four more (A1 to A4), two of them confirmed with mixer runs at slow_hot. A reading of the signed-off
+design against what the silicon will have added three more (B1 to B3), each confirmed with kit runs on the drawn
+core. Every case below changed the plan, the circuit or the benches, and no limit of the specification was eased
+for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +133,36 @@ the plan, the circuit or the benches, and no limit of the specification was ease
        start-up counts every stage output. The chain's feedback was changed to meet 60 deg (Design
        failures, Chain stages under 60 deg of phase margin).
      - lo_in_loop and lo_in_start at every corner
+   * - B1
+     - The signed-off view read 3 dB more gain than signoff's own extraction. Each set of Magic's fingers was
+       merged into one ng-finger device, which the kit's model gives one finger's outer gate fringe
+       (cfrw / ng). At slow_hot the core bench read -8.96 dB merged and -12.01 dB finger by finger, and the
+       mixer bench -8.64 against -11.72 dB.
+     - blocking
+     - Every finger set is written as m copies of one finger (layout/fold.py), which reads the finger netlist
+       to 0.0004 dB. The same extraction with pre_layout=1 is recorded as the pessimistic bound at slow_hot
+       (make bound, doc/views.rst). The core's gain at slow_hot now misses -12 dB by about 0.2 dB on the
+       honest view, and is listed as pending until the gain margin is won back.
+     - view bench (view_gain at tt and slow_hot, folded against finger netlist) in every sign-off run; core
+       and mixer benches on the folded view; make bound
+   * - B2
+     - The core's supply routing broke the process specification's current densities. The drivers' ground
+       ran through one via a level over about 230 um of 0.5 to 1 um wire (about 80 ohm) for 3.2 mA, and the
+       rfp load reached its pin through 41 ohm. With those resistances in the extracted core, tt read
+       -8.43 dB and -23.7 dBc, and slow_hot -13.99 dB and -20.1 dBc.
+     - blocking
+     - Each branch (tail, each load, the drivers' sources) has a Metal4 pin strap right over it, joined by
+       full via arrays, and the drivers' sources leave along full-length stripes. The supply bench solves the
+       drawn supply nets as resistor networks with each branch's simulated current and holds every wire,
+       via and contact to section 2.15 of the SG13G2 Process Specification.
+     - supply bench (supply_ratio at fast_hot, supply_ir at every corner); planted fault
+       tail_strap_one_via caught by supply_ratio; make routed (mixer with the reduced supply mesh at tt and
+       slow_hot, doc/views.rst)
+   * - B3
+     - The macro had no supply decoupling. The supply current has about 3.1 mA peak at 5.8 GHz, about
+       0.11 V across each nH of bond wire (estimate).
+     - major
+     - 9.6 pF of pMOS capacitors from vddlo to vss are drawn above the drivers in the core, and the LO chain
+       carries its own share as kit devices in its schematic.
+     - package bench (1 nH and 0.1 ohm on vdd and on vss) at tt and slow_hot: package_gain_delta and
+       package_lo_ft

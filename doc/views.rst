@@ -1,0 +1,109 @@
+Views of the drawn core
+=======================
+
+Every bench simulates the drawn core from Magic's extraction, as signoff makes it. Magic writes each finger as a
+device of its own, 475 of them, which runs several times slower than the schematic. make extract therefore
+writes each set of parallel fingers of one size as m copies of one finger (layout/fold.py), with the
+junction areas and perimeters shared out evenly over the copies and every wiring capacitor kept. This is the
+netlist named as the core's extraction in signoff/cutring.toml and signoff/cutring_core.toml.
+
+The form matters. An earlier netlist merged each finger set into one device with ng fingers. The kit's model
+gives an ng-finger device the outer gate fringe of one finger (cfrw / ng), while Magic's netlist carries one a
+finger, so that netlist read 3 dB of gain that the layout does not have (doc/failures.rst, Views and supply).
+Copies of one finger keep a fringe on every finger, and the kit scales their mismatch with m as it does with
+ng.
+
+Folded against finger netlist
+-----------------------------
+
+The view bench (benches/view.py, in signoff/cutring_core.toml) runs the core bench twice at tt and at
+slow_hot, once on the folded netlist that signoff simulates and once with Magic's finger-by-finger netlist
+swapped in. It first refolds the finger netlist and stops when the result differs from the simulated one card
+for card, so a stale extraction cannot pass. The row view_gain holds the absolute gain difference to 0.1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Folded gain (dB)
+     - Finger gain (dB)
+     - Difference (dB)
+     - lo_ft difference (dB)
+   * - tt
+     - -7.0966
+     - -7.0966
+     - 0
+     - 0.0105
+   * - slow_hot
+     - -12.014
+     - -12.014
+     - 0.0004
+     - 0.0155
+
+These come from ``signoff sim signoff/cutring_core.toml view --corner tt,slow_hot`` on the core as drawn before
+its supply straps and decoupling. The sign-off run's figures are in the README.
+
+Pessimistic bound
+-----------------
+
+Magic's SG13G2 rules extract no contact-to-gate coupling, while the extracted devices carry pre_layout=0, which
+turns off the model's own allowance for it. The same folded extraction with pre_layout=1 on every MOS is
+therefore the pessimistic bound. ``make bound`` writes it and runs the mixer and core benches at slow_hot
+(benches/bound.toml), on the core with its supply straps and decoupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at slow_hot
+     - Folded (dB)
+     - Bound (dB)
+     - Bound lo_ft (dBc)
+   * - mixer
+     - -11.976
+     - -16.949
+     - -39.6
+   * - core
+     - -12.193
+     - -17.208
+     - -39.4
+
+The bound loses 5 dB at slow_hot. Every finger of the quad and of the drivers gains gate overlap, and the
+drivers then swing 49 and 54 % of the supply, against 60 and 70 % on the folded view. The folded figures
+come from ``signoff sim signoff/cutring.toml mixer --corner slow_hot`` and
+``signoff sim signoff/cutring_core.toml core --corner slow_hot`` on the same layout. The specification's
+-12 dB is missed on the bound by 5 dB, and the gain margin that the bound needs is the next work on the
+circuit.
+
+Supply routing
+--------------
+
+The extraction is capacitance only, so the supply bench (doc/benches.rst, Supply network) solves the drawn
+supply nets as resistor networks. ``make routed`` writes the folded extraction with each branch (the two
+drivers' pMOS and nMOS, each load, the tail) on a supply node of its own, joined to the pins by the network
+reduced to a resistor mesh among the pin and branch nodes (``benches/supply.py --mesh``), and runs the mixer at
+tt and slow_hot on it (benches/routed.toml). The ideal figures come from the mixer bench on the same layout
+(``signoff sim signoff/cutring.toml mixer --corner tt,slow_hot --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, ideal supply (dB)
+     - Gain, routed (dB)
+     - lo_ft, ideal (dBc)
+     - lo_ft, routed (dBc)
+   * - tt
+     - -7.037
+     - -7.101
+     - -43.14
+     - -43.09
+   * - slow_hot
+     - -11.976
+     - -12.065
+     - -41.11
+     - -41.11
+
+The drawn straps cost 0.06 to 0.09 dB of gain and leave lo_ft where it was. Before the redraw the same
+routing resistance took tt to -8.43 dB and -23.7 dBc (design review B2). At slow_hot the routed gain misses the
+specification's -12 dB by 0.065 dB, with the ideal supply meeting it by 0.024 dB, so the gain margin of the next
+work must cover the routing as well.
