@@ -64,7 +64,7 @@ settling:
 	signoff sim $(CONFIG) mixer --corner slow_cold --samples 3 --at tsettle=100n | tee build/settling_100ns.log
 
 # BLOCK BENCHES
-BLOCKS := bias bb lo_path core
+BLOCKS := bias bb lo_path core decap
 
 blocks:
 	@set -e; for block in $(BLOCKS); do signoff sim benches/blocks.toml $$block --corner $(CORNER); done

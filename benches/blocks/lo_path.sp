@@ -101,6 +101,15 @@ foreach amplitude 0.8934 0.3170
   let i_drv = -1e3*mean(i(vsup_drv)[0,npts-1])
   let p_chain_drv = mean(v(vdd_chain))*(i_chain + i_drv)
 
+  * SUPPLY CURRENT AT LO AND 2LO
+  * Peak amplitudes, which set the share of the supply decoupling that each block gets.
+  let ich = i(vsup_chain)[0,npts-1]
+  let idr = i(vsup_drv)[0,npts-1]
+  let i_chain_lo = 2e3*sqrt(mean(ich*cos(wlo*tw))^2 + mean(ich*sin(wlo*tw))^2)
+  let i_chain_2lo = 2e3*sqrt(mean(ich*cos(2*wlo*tw))^2 + mean(ich*sin(2*wlo*tw))^2)
+  let i_drv_lo = 2e3*sqrt(mean(idr*cos(wlo*tw))^2 + mean(idr*sin(wlo*tw))^2)
+  let i_drv_2lo = 2e3*sqrt(mean(idr*cos(2*wlo*tw))^2 + mean(idr*sin(2*wlo*tw))^2)
+
   let m = npts - 1
   let index = vector(m) + 1
   let c_rise = avg(rising)*index
@@ -139,6 +148,10 @@ foreach amplitude 0.8934 0.3170
   echo "i_chain_{$level}dbm_ma = $&i_chain"
   echo "i_drivers_{$level}dbm_ma = $&i_drv"
   echo "p_chain_drivers_{$level}dbm_mw = $&p_chain_drv"
+  echo "i_chain_lo_{$level}dbm_ma = $&i_chain_lo"
+  echo "i_chain_2lo_{$level}dbm_ma = $&i_chain_2lo"
+  echo "i_drivers_lo_{$level}dbm_ma = $&i_drv_lo"
+  echo "i_drivers_2lo_{$level}dbm_ma = $&i_drv_2lo"
 end
 
 * WAKE-UP, AND NO FREE RUNNING WITHOUT LO
