@@ -97,6 +97,12 @@ xe5 foot5 ena vss vss sg13_lv_nmos w=132u l=0.13u ng=33           ; four times x
 xp5 lo_x lo_x_p vdd vdd sg13_lv_pmos w=52.8u l=0.13u ng=27         ; 1.6x the nMOS
 xk5 lo_x ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                ; holds lo_x high asleep, drivers static
 
+* SUPPLY DECOUPLING
+* Thin-oxide pMOS (L = 1 um) under a MIM, as in the core next to the drivers. rfmode=1 carries the channel's
+* series resistance at 5.8 GHz, and m copies of one finger keep the RF card's gate resistance per finger.
+xdec_p vdd vss vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=72 rfmode=1  ; 5.1 pF, the chain draws a third of the LO path's 5.8 GHz current
+xdec_c vdd vss cap_cmim w=48u l=11u                                ; 0.8 pF over the two rows of xdec_p
+
 * WIRE
 cwire_lo_x lo_x vss 20f                                            ; wire estimate, route from the chain to both drivers
 .ends cutring_lo_chain

@@ -26,6 +26,11 @@ xmpd lo_i enb vss vss sg13_lv_nmos w=8u l=0.13u ng=2               ; holds lo_i 
 xen_n en enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1              ; local enable for the park devices
 xen_p en enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                ; same edge rate as the nMOS
 
+* SUPPLY DECOUPLING
+* On the pin side of the header, as in cutring_lo_chain.
+xdec_p vdd vss vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=16 rfmode=1  ; 1.1 pF, the stage draws 0.54 mA against 6.6 mA for the chain and drivers
+xdec_c vdd vss cap_cmim w=10u l=11u                                ; 0.17 pF over the two rows of xdec_p
+
 * OFFSET REFERENCE
 * I0 less a copy of the current of an nMOS and a pMOS diode in series across the supply.
 xref_sw ref_top enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; drops a few mV at 15 uA
