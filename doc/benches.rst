@@ -41,6 +41,11 @@ slow_hot moved by 0.02 dB, at a third of the CPU time.
        to 345 ns, then the same bench without the sequencer in steady state with en high as the settled
        reference (see the note Wake sequencer).
      - gain_db (last window), t_wake_ns, ready_after_en_ns, wake_margin_ns
+   * - package
+     - The mixer run with 1 nH and 0.1 ohm on each of the macro's two supply pins, then again with the package
+       set to zero (doc/design.rst, Supply decoupling).
+     - package_gain_delta_db, lo_ft_dbc, supply_ripple_mv, gain_db and gain_ideal_db, lo_ft_ideal_dbc, and the
+       supply current at 5.8 and 11.6 GHz on the ideal supply (idd_lo_ma, idd_2lo_ma)
    * - lo_in_loop
      - AC loop gain of each of the six self-biased LO stages in turn, with lo_x loaded by cutring_core
        (see below).
