@@ -76,6 +76,210 @@ The baseband network has 70 ohm rppd shunts to vcm and a 5 pF cap_cmim from each
 (2 x 1.4 kohm) is switched off in sleep, and a 370 kohm keep-alive divider then holds vcm near mid-supply so
 that an AC-coupled baseband driver stays charged.
 
+Supply decoupling
+-----------------
+
+The macro carries about 20 pF from vdd to vss, as thin-oxide pMOS capacitors (L = 1 um, 5 um fingers, gate
+on vss, source, drain and well on vdd) with a MIM over them (bottom plate on vss). Without it, 1 nH of bond
+wire on each supply pin puts 168 mV peak to peak across the macro's pins at tt (package bench, below).
+
+We chose the device from the block bench decap (benches/blocks/decap.sp, ``signoff sim benches/blocks.toml
+decap --corner tt,slow_hot,fast_hot,slow_cold``). It biases one 31.2 x 31.2 um tile of each candidate at the
+corner's supply and reads the capacitance at 100 MHz and at 5.8 GHz, the series resistance at 5.8 GHz and
+the DC gate current. The series resistance is given for as many tiles in parallel as make 20 pF at 5.8 GHz.
+A MOS tile is five rows of 5 um fingers at the PCell's finger pitch (L + 0.38 um), with 4.4 um left for the
+gate straps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - fF/um2 at 100 MHz, tt
+     - fF/um2 at 5.8 GHz, tt / slow_hot
+     - Ohm for 20 pF at 5.8 GHz, tt / slow_hot
+     - Gate current at fast_hot, nA/pF
+   * - nMOS, L = 0.5 um
+     - 6.55
+     - 6.55 / 6.20
+     - 0.12 / 0.13
+     - 317
+   * - nMOS, L = 1 um
+     - 8.03
+     - 7.99 / 7.52
+     - 0.29 / 0.34
+     - 305
+   * - nMOS, L = 2 um
+     - 8.65
+     - 8.09 / 7.18
+     - 0.77 / 0.90
+     - 291
+   * - nMOS, L = 4 um
+     - 10.01
+     - 6.22 / 4.94
+     - 1.30 / 1.18
+     - 279
+   * - pMOS, L = 0.5 um
+     - 6.67
+     - 6.61 / 6.35
+     - 0.21 / 0.24
+     - 33.6
+   * - pMOS, L = 1 um
+     - 7.98
+     - 7.14 / 6.51
+     - 0.60 / 0.67
+     - 31.6
+   * - pMOS, L = 2 um
+     - 8.45
+     - 4.79 / 4.24
+     - 0.84 / 0.78
+     - 30.8
+   * - pMOS, L = 4 um
+     - 9.45
+     - 3.57 / 3.26
+     - 0.82 / 0.79
+     - 31.3
+   * - thick-oxide nMOS, L = 0.5 um
+     - 2.27
+     - 2.27 / 2.15
+     - 0.06 / 0.07
+     - 0
+   * - MIM (cap_cmim, 30 um)
+     - 1.39
+     - 1.39 / 1.25
+     - 0.004 / 0.003
+     - 0
+   * - MIM over pMOS, L = 1 um
+     - 9.37
+     - 8.31 / 7.52
+     - 0.49 / 0.54
+     - 26.6
+
+The reasons for the choice:
+
+- The nMOS capacitor leaks through its gate about ten times more than the pMOS one. 20 pF of it would add
+  about 6 uA at fast_hot to the 4.28 uA that the macro draws asleep, against 10 uA allowed.
+- Beyond L = 1 um the pMOS channel's resistance takes the capacitance away at 5.8 GHz (L = 2 um keeps 4.8 of
+  its 8.5 fF/um2). At L = 0.5 um the source and drain between fingers take a larger share of the area.
+- A MIM alone gives 1.4 fF/um2, so 20 pF of it would take 14,000 um2, more than the whole core. Over the
+  pMOS rows, between Metal5 and TopMetal1, it adds that density on the same area.
+- The thick-oxide nMOS does not leak, but it gives about a quarter of the pMOS density.
+
+Every MOS in the bench and in the macro's decoupling uses the kit's RF card (rfmode=1), whose channel is
+non-quasi-static and which adds the gate resistance. The standard card is quasi-static and reads almost no
+series resistance for these lengths. The devices are written as m copies of one finger, because the RF card
+gives a device one gate resistance that does not fall with ng. Note that the extraction writes drawn devices
+on the standard card, so the extracted view of a drawn share reads its series resistance as zero and its
+capacitance at 5.8 GHz about 12 % high.
+
+The decoupling is shared out by the 5.8 GHz current of each block. The lo_path block bench at tt (``signoff
+sim benches/blocks.toml lo_path --corner tt``, schematic core, LO at +3 dBm) reads 4.19 mA peak at 5.8 GHz
+from the drivers' supply and 1.95 mA from the chain's (2.36 and 0.81 mA at 11.6 GHz), while the input stage
+draws 0.54 mA on average.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - pMOS fingers (w=5u l=1u)
+     - MIM over them
+     - Capacitance at 100 MHz, tt
+   * - cutring_core, next to the drivers
+     - 160
+     - 54 x 23 um
+     - 13.2 pF
+   * - cutring_lo_chain
+     - 72
+     - 48 x 11 um
+     - 5.9 pF
+   * - cutring_lo_in, on the pin side of the header
+     - 16
+     - 10 x 11 um
+     - 1.3 pF
+
+The core's share is not drawn yet. The runs that include it below add its two devices to a local copy of
+the extracted core's netlist and of its schematic, and point a copy of signoff/cutring.toml at them.
+
+With all three shares, the sleep bench at fast_hot reads 4.85 uA on that copy, against 4.28 uA without
+decoupling (``signoff sim signoff/cutring.toml sleep --corner fast_hot``, extracted core), within the 10 uA
+row.
+
+Package bench
+~~~~~~~~~~~~~
+
+The package bench (benches/package.sp) feeds the macro, with its single vdd and vss pins, through 1 nH in
+series with 0.1 ohm on each pin, with the mixer bench's LO, baseband and load referred to the board's ground.
+It then reruns the same deck, with the same mismatch sample, after setting the package to zero. The
+post script (benches/post/package.py) takes the gain of each run as in the mixer bench and prints their
+difference (package_gain_delta_db), the feedthrough with the package and the peak to peak of v(vdd pin) -
+v(vss pin) over the second window (supply_ripple_mv). The ideal run's supply current at 5.8 and 11.6 GHz is
+printed as well, since the decoupling carries no current there. Before the decoupling was added, the ideal
+run read -7.008 dB and -43.30 dBc at tt, as the mixer bench did. The rows package_gain (at most 0.5 dB) and
+package_lo_ft (at most -20 dBc) are held at tt and slow_hot.
+
+The figures below are from ``signoff sim signoff/cutring.toml package --corner tt`` and ``--corner
+slow_hot`` (extracted core) without decoupling, with the chain's and the input stage's shares alone (the
+netlists as committed), and with all three shares (the local copy above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, none
+     - tt, chain and input
+     - tt, all
+     - slow_hot, none
+     - slow_hot, chain and input
+     - slow_hot, all
+   * - gain_db
+     - -7.113
+     - -7.034
+     - -7.024
+     - -12.197
+     - -12.030
+     - -11.961
+   * - gain_ideal_db
+     - -7.008
+     - -7.009
+     - -7.009
+     - -11.722
+     - -11.723
+     - -11.723
+   * - package_gain_delta_db (at most 0.5)
+     - 0.105
+     - 0.025
+     - 0.015
+     - 0.475
+     - 0.308
+     - 0.238
+   * - lo_ft_dbc (at most -20)
+     - -37.96
+     - -41.64
+     - -42.49
+     - -37.33
+     - -39.67
+     - -40.31
+   * - supply_ripple_mv
+     - 168.1
+     - 33.4
+     - 13.3
+     - 136.7
+     - 26.4
+     - 10.4
+   * - idd_lo_ma / idd_2lo_ma
+     - 3.64 / 1.78
+     - 3.63 / 1.78
+     - 3.63 / 1.78
+     - 2.36 / 0.72
+     - 2.36 / 0.72
+     - 2.36 / 0.71
+
+Most of what is left at slow_hot is the DC drop, not the ripple. The macro's 13.6 mA drops 2.7 mV across
+the two 0.1 ohm resistors, and the gain at slow_hot falls by 0.075 dB per mV of supply there. The mixer bench
+reads -11.72 dB at 1.08 V and -12.47 dB at 1.07 V (``signoff sim signoff/cutring.toml mixer --corner
+slow_hot --samples 0 --at vdd=1.07,1.08``), mostly in the switch step, because the drivers swing only 61
+and 71 % of the supply there. Each package run is two mixer transients and took 167 to 220 s of CPU time on
+a shared machine.
+
 Budget against measurement
 --------------------------
 
