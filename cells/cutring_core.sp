@@ -9,7 +9,7 @@ xdrvp_n drv_p lo_x vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ; load 2.3x that of d
 
 * SUPPLY DECOUPLING
 * pMOS capacitors beside the drivers, gates on vss, so the drivers' 5.8 GHz current closes inside the macro.
-xdecap vddlo vss vddlo vddlo sg13_lv_pmos w=1200u l=1u ng=240 ; 9.6 pF in five rows of 48, L of 1 um for about 0.6 ohm
+xdecap vddlo vss vddlo vddlo sg13_lv_pmos w=1200u l=1u ng=240 ; 13.9 pF in five rows of 48, L of 1 um keeps it at 5.8 GHz
 
 * GATE COUPLING
 * Bottom plates face the drivers. Ccn and Ccp are about four times their gate load, so k is 0.8.

@@ -183,10 +183,10 @@ draws 0.54 mA on average.
      - pMOS fingers (w=5u l=1u)
      - MIM over them
      - Capacitance at 100 MHz, tt
-   * - cutring_core, next to the drivers
-     - 160
-     - 54 x 23 um
-     - 13.2 pF
+   * - cutring_core, next to the drivers (drawn)
+     - 240
+     - none
+     - 13.9 pF
    * - cutring_lo_chain
      - 72
      - 48 x 11 um
@@ -196,8 +196,11 @@ draws 0.54 mA on average.
      - 10 x 11 um
      - 1.3 pF
 
-The core's share is not drawn yet. The runs that include it below add its two devices to a local copy of
-the extracted core's netlist and of its schematic, and point a copy of signoff/cutring.toml at them.
+The core's share is drawn as five rows of 48 fingers above the drivers (layout/core.py), from vddlo to vss,
+with its gates taken to the drivers' vss strap on Metal5 and its wells to their vddlo strap on Metal4. It has
+no MIM over it, because the pMOS rows alone already give more than the 13.2 pF that its share of the 5.8 GHz
+current asks for. Its 13.9 pF is the standard card's figure at 100 MHz and tt, as extracted, from a single
+ngspice AC run of the 240 copies. The three shares add up to about 21 pF.
 
 With all three shares, the sleep bench at fast_hot reads 4.85 uA on that copy, against 4.28 uA without
 decoupling (``signoff sim signoff/cutring.toml sleep --corner fast_hot``, extracted core), within the 10 uA

@@ -162,7 +162,7 @@ for any of them.
      - The macro had no supply decoupling. The supply current has about 3.1 mA peak at 5.8 GHz, about
        0.11 V across each nH of bond wire (estimate).
      - major
-     - 9.6 pF of pMOS capacitors from vddlo to vss are drawn above the drivers in the core, and the LO chain
+     - 13.9 pF of pMOS capacitors from vddlo to vss are drawn above the drivers in the core, and the LO chain
        carries its own share as kit devices in its schematic.
      - package bench (1 nH and 0.1 ohm on vdd and on vss) at tt and slow_hot: package_gain_delta and
        package_lo_ft
