@@ -98,9 +98,9 @@ xp5 lo_x lo_x_p vdd vdd sg13_lv_pmos w=52.8u l=0.13u ng=27         ; 1.6x the nM
 xk5 lo_x ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                ; holds lo_x high asleep, drivers static
 
 * SUPPLY DECOUPLING
-* Thin-oxide pMOS (L = 1 um) under a MIM, as in the core next to the drivers. rfmode=1 carries the channel's
-* series resistance at 5.8 GHz, and m copies of one finger keep the RF card's gate resistance per finger.
-xdec_p vdd vss vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=72 rfmode=1  ; 5.1 pF, the chain draws a third of the LO path's 5.8 GHz current
+* Thin-oxide pMOS (L = 1 um) under a MIM. The devices take the standard card, as the drawn core's do, because
+* the RF card (rfmode=1) stopped the model bench's wake run at slow_cold with a time step too small.
+xdec_p vdd vss vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=72           ; 5.1 pF, the chain draws a third of the LO path's 5.8 GHz current
 xdec_c vdd vss cap_cmim w=48u l=11u                                ; 0.8 pF over the two rows of xdec_p
 
 * WIRE

@@ -28,7 +28,7 @@ xen_p en enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                ; same edge r
 
 * SUPPLY DECOUPLING
 * On the pin side of the header, as in cutring_lo_chain.
-xdec_p vdd vss vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=16 rfmode=1  ; 1.1 pF, the stage draws 0.54 mA against 6.6 mA for the chain and drivers
+xdec_p vdd vss vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=16           ; 1.1 pF, the stage draws 0.54 mA against 6.6 mA for the chain and drivers
 xdec_c vdd vss cap_cmim w=10u l=11u                                ; 0.17 pF over the two rows of xdec_p
 
 * OFFSET REFERENCE

@@ -164,12 +164,13 @@ The reasons for the choice:
   pMOS rows, between Metal5 and TopMetal1, it adds that density on the same area.
 - The thick-oxide nMOS does not leak, but it gives about a quarter of the pMOS density.
 
-Every MOS in the bench and in the macro's decoupling uses the kit's RF card (rfmode=1), whose channel is
-non-quasi-static and which adds the gate resistance. The standard card is quasi-static and reads almost no
-series resistance for these lengths. The devices are written as m copies of one finger, because the RF card
-gives a device one gate resistance that does not fall with ng. Note that the extraction writes drawn devices
-on the standard card, so the extracted view of a drawn share reads its series resistance as zero and its
-capacitance at 5.8 GHz about 12 % high.
+Every MOS in the block bench uses the kit's RF card (rfmode=1), whose channel is non-quasi-static and which
+adds the gate resistance. The standard card is quasi-static and reads almost no series resistance for these
+lengths. The devices are written as m copies of one finger, because the RF card gives a device one gate
+resistance that does not fall with ng. In the macro every decoupling device takes the standard card. The
+extraction writes the drawn share on it anyway, and the RF card in the chain's share stopped the model
+bench's wake run at slow_cold with a time step too small (doc/failures.rst). The macro's benches therefore
+read the decoupling's series resistance as zero and its capacitance at 5.8 GHz about 12 % high.
 
 The decoupling is shared out by the 5.8 GHz current of each block. The lo_path block bench at tt (``signoff
 sim benches/blocks.toml lo_path --corner tt``, schematic core, LO at +3 dBm) reads 4.19 mA peak at 5.8 GHz

@@ -302,3 +302,10 @@ Merged extraction read 3 dB of gain that the layout does not have
   and -12.014 dB at slow_hot on it, against -7.0966 and -12.0135 dB on the finger netlist
   (``signoff sim`` of the core bench at both corners on each netlist). The view bench holds that agreement
   in every sign-off run.
+
+RF card on the decoupling stopped the wake run
+  The chain's and the input stage's decoupling first took the kit's RF card (rfmode=1), whose channel is
+  non-quasi-static. The model bench's macro run, which starts asleep and wakes the macro, then stopped at
+  slow_cold 9 fs after its start with a time step too small on the bench reference's supply (``make
+  model-params``). The same deck ran with the standard card. Every decoupling device now takes the standard
+  card, as the drawn core's extracted devices do.
