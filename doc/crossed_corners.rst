@@ -97,7 +97,9 @@ Runs
 Every figure below comes from ``make crossed``, which runs ``signoff sim benches/crossed.toml BENCH -j 3``
 for each bench, with these netlists:
 
-- cutring_core is the extracted netlist with parallel fingers merged (``make extract``), as in sign-off.
+- cutring_core is the extracted netlist with parallel fingers merged into ng-finger devices, as signed off
+  when these runs were made. That form reads about 3 dB too much gain at slow_hot (doc/views.rst), so the
+  gains below are optimistic. They were not run again on the folded netlist.
 - The other four blocks are schematics.
 
 The benches are the block benches bias, bb, lo_path and core (benches/blocks/), the core's own bench with the

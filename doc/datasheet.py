@@ -267,14 +267,15 @@ def render(runs, results, commit):
               " pair process, supply, temperature and passives as signoff/cutring.limits.toml gives them.", "",
               "### Extracted core", "",
               "The core (drivers, gate networks, switch quad and buffer) is simulated from its extracted layout,"
-              " with parallel fingers merged (make extract), and the bias, baseband network and LO path from their"
+              " with each set of parallel fingers as m copies of one finger (make extract, doc/views.rst), and the bias,"
+              " baseband network and LO path from their"
               " schematics. signoff/cutring.toml, and signoff/cutring_core.toml for the core with its own bench"
               " (last row).", "", *HEADER, *result_rows(spec_limits, items, table, transistor, stretch),
               *result_rows(core_limits, core_items, core_table), "",
               "### Schematic", "",
               "Every block, the core too, from its schematic, mixer bench only (signoff/cutring_schematic.toml). The"
               " kit's MOS model widens the gate overlap of schematic devices (pre_layout), so the schematic reads"
-              " less gain than the merged extraction (doc/failures.rst).", "",
+              " less gain than the extraction (doc/failures.rst).", "",
               *HEADER, *result_rows(schematic_limits, schematic_items, schematic_table), ""]
 
     _, _, model_gain = worst(runs, "cutring", "model", "gain_model_db")

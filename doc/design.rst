@@ -31,10 +31,15 @@ grounded Metal3 shields, and the gp clamp sits on the axis with its two gp strip
 one row and the pMOS switches the row below, each row a mirror pair about the axis, and the baseband buses
 cross above and below the quad.
 
-Magic writes each finger as a device of its own. ``make extract`` merges each set of parallel fingers back
-into one kit device with ng fingers and Magic's total junction areas, keeps every wiring capacitor, and the
-benches simulate that netlist. It runs about ten times faster than the finger-by-finger netlist, which reads
-about 1 dB less gain (Design failures, CI far over its time with the extracted core).
+Above the drivers, five rows of pMOS capacitors decouple vddlo to vss (Supply decoupling, below). Each large
+supply branch has a Metal4 pin strap right over it, joined to its sources or resistor heads by full via
+arrays: the tail (vss), each load (vdd), the drivers' nMOS (vss) and pMOS (vddlo). The supply bench holds
+that routing to the process specification's current densities (doc/benches.rst, Supply network).
+
+Magic writes each finger as a device of its own. ``make extract`` writes each set of parallel fingers as m
+copies of one finger with the junctions shared out evenly, keeps every wiring capacitor, and the benches
+simulate that netlist. The view bench holds it to the finger-by-finger netlist in every sign-off run
+(doc/views.rst).
 
 Every LO net is mirror-symmetric against mxp and mxn, bgp and bgn, and rfp and rfn. Read from the extracted
 core by ``make coupling``, the difference between the two halves' coupling is 0.000 fF for every LO net,
