@@ -309,3 +309,11 @@ RF card on the decoupling stopped the wake run
   slow_cold 9 fs after its start with a time step too small on the bench reference's supply (``make
   model-params``). The same deck ran with the standard card. Every decoupling device now takes the standard
   card, as the drawn core's extracted devices do.
+
+Input-stage slip no longer caught cleanly
+  The planted slip in the LO input stage's feedback resistors (tests/faults/lo_in_feedback_short.patch) was
+  caught by the gain row at slow_hot. With the decoupling and the supply straps in, the patched macro still
+  reads -35.4 dB at slow_hot, but at slow_cold its gain moves by 0.0575 dB between the mixer bench's two
+  windows, so the bench refuses the run as unsettled and signoff counts the row as unmeasured there, which is
+  no catch (``.ci/run`` on a clean clone of commit cfacf4e). The fault stays as it is, listed in
+  signoff/pending as a miss. It was not traced which of the changes slowed the patched macro's settling.
