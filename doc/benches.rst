@@ -419,10 +419,17 @@ A run takes 30 to 45 s a corner, almost all of it the transient. The check itsel
 CPU time
 --------
 
-The time of each run, from the run folders of the sign-off made by .ci/run on a clean clone of commit ec9433c
+The time of each run, from the run folders of the sign-off made by .ci/run on a clean clone of commit 0704735
 (from the deck's start to its run folder's last write, each ngspice process on one core, eight at a time). The
-core is simulated from its extraction with parallel fingers merged. The whole of .ci/run took 18.6 minutes on 8
-cores, within the 30 minutes aimed at, and 116 CPU minutes.
+core is simulated from its extraction with each finger set as m copies of one finger. The whole of .ci/run
+took 49.8 minutes on the 8 cores of this machine, and the benches about 262 CPU minutes, with about 20 more
+for the planted faults.
+
+This machine runs about half as fast as the one that made the previous table. The mixer bench of commit
+ad6d547, with the merged netlist of that commit, took 86 s at tt here, against 41 to 43 s in that commit's own
+sign-off run, and the mixer of this commit took the same 86 s alongside it. ctrl_sim, which simulates no
+transistor, went from 28 to 71 s. The 30 minutes aimed at were therefore not shown on this machine. On the
+earlier one the same runs would take about 25 minutes, by that ratio (an estimate, not a run).
 
 .. list-table::
    :header-rows: 1
@@ -432,38 +439,48 @@ cores, within the 30 minutes aimed at, and 116 CPU minutes.
      - Time a run
    * - mixer
      - 5 corners, and 20 mismatch samples at tt
-     - 41 to 43 s, samples 38 to 70 s
+     - 77 to 86 s, samples 83 to 116 s
    * - lodrive
      - slow_cold (two transients)
-     - 85 s
+     - 162 s
    * - compression
      - 5 corners (eight transients each)
-     - 329 to 415 s
+     - 654 to 783 s
    * - sleep
      - fast_hot
-     - 77 s
+     - 100 s
    * - burst
      - 5 corners (345 ns with the sequencer and the 50 ns reference)
-     - 333 to 351 s
+     - 633 to 668 s
    * - lo_in_loop
      - 5 corners and slow_cold at 1.32 V (six loops each)
-     - 3 to 6 s
+     - 5 to 8 s
    * - lo_in_start
      - 5 corners
-     - 141 to 159 s
+     - 248 to 303 s
    * - model
      - 5 corners (ports, three core runs, two macro runs, the model run)
-     - 124 to 138 s
+     - 244 to 293 s
+   * - package
+     - tt and slow_hot (two transients each)
+     - 165 to 170 s
    * - ctrl_sim, ctrl_flow
      - once each
-     - 28 s, 37 s
+     - 71 s, 87 s
    * - core (signoff/cutring_core.toml)
      - 5 corners
-     - 39 to 42 s
+     - 132 to 151 s
+   * - view (signoff/cutring_core.toml)
+     - tt and slow_hot (the core bench on the folded and on the finger netlist)
+     - 707 to 718 s
+   * - supply (signoff/cutring_core.toml)
+     - 5 corners
+     - 49 to 50 s
    * - mixer (signoff/cutring_schematic.toml)
      - 5 corners
-     - 39 to 44 s
+     - 119 to 131 s
 
-burst and compression set the length of the run. The five corners of each start together, so the run lasts
-at least one burst plus one compression run once the eight cores are shared out. The stress block bench is not
-part of CI. It took about 9 minutes of wall time a corner on a shared machine.
+burst and compression set the length of the cutring run, and the view bench that of cutring_core. The five
+corners of each start together, so the run lasts at least one burst plus one compression run once the eight
+cores are shared out. The stress block bench is not part of CI. It took about 9 minutes of wall time a corner
+on a shared machine.

@@ -126,6 +126,8 @@ def result_rows(spec_limits, items, table, names=None, stretch=None):
         values = [value for _, value, _, _ in entries]
         typical = next((value for where, value, _, _ in entries if where == "tt"), None)
         status = items.get(row_name, {}).get("status", "not judged")
+        if items.get(row_name, {}).get("pending"):
+            status += ", listed in signoff/pending"
         if row.get("stretch"):
             status = f"{stretch.get(row_name, 'not judged')} (stretch, gates nothing)"
         samples = [where for where, *_ in entries if SAMPLE.fullmatch(where) and SAMPLE.fullmatch(where).group(2)]
@@ -274,8 +276,9 @@ def render(runs, results, commit):
               *result_rows(core_limits, core_items, core_table), "",
               "### Schematic", "",
               "Every block, the core too, from its schematic, mixer bench only (signoff/cutring_schematic.toml). The"
-              " kit's MOS model widens the gate overlap of schematic devices (pre_layout), so the schematic reads"
-              " less gain than the extraction (doc/failures.rst).", "",
+              " schematic core carries the floorplan's wire and plate estimates in place of the extraction, and its"
+              " devices the kit's pre_layout gate overlap, so its figures differ from the extracted core's above"
+              " (doc/views.rst).", "",
               *HEADER, *result_rows(schematic_limits, schematic_items, schematic_table), ""]
 
     _, _, model_gain = worst(runs, "cutring", "model", "gain_model_db")

@@ -208,9 +208,9 @@ no MIM over it, because the pMOS rows alone already give more than the 13.2 pF t
 current asks for. Its 13.9 pF is the standard card's figure at 100 MHz and tt, as extracted, from a single
 ngspice AC run of the 240 copies. The three shares add up to about 21 pF.
 
-With all three shares, the sleep bench at fast_hot reads 4.85 uA on that copy, against 4.28 uA without
-decoupling (``signoff sim signoff/cutring.toml sleep --corner fast_hot``, extracted core), within the 10 uA
-row.
+With every share as built, the sleep bench at fast_hot reads 5.01 uA, against 4.28 uA without decoupling
+(sleep bench, extracted core, sign-off runs of commits 0704735 and ec9433c), within the 10 uA row. The local
+copy with a 13.2 pF core share read 4.85 uA.
 
 Package bench
 ~~~~~~~~~~~~~
@@ -225,9 +225,12 @@ printed as well, since the decoupling carries no current there. Before the decou
 run read -7.008 dB and -43.30 dBc at tt, as the mixer bench did. The rows package_gain (at most 0.5 dB) and
 package_lo_ft (at most -20 dBc) are held at tt and slow_hot.
 
-The figures below are from ``signoff sim signoff/cutring.toml package --corner tt`` and ``--corner
-slow_hot`` (extracted core) without decoupling, with the chain's and the input stage's shares alone (the
-netlists as committed), and with all three shares (the local copy above).
+The first three columns of each corner come from ``signoff sim signoff/cutring.toml package --corner tt`` and
+``--corner slow_hot`` on the drawn core as it stood before its supply straps and decoupling (extracted), with
+no decoupling, with the chain's and the input stage's shares alone (then on the RF card), and with a 13.2 pF
+core share added to a local copy of the netlists. The last column of each corner is the package bench in the
+sign-off run that .ci/run made on a clean clone of commit 0704735, with every share as built (the core's drawn
+13.9 pF, the standard card throughout).
 
 .. list-table::
    :header-rows: 1
@@ -235,52 +238,69 @@ netlists as committed), and with all three shares (the local copy above).
    * - Figure
      - tt, none
      - tt, chain and input
-     - tt, all
+     - tt, all (local copy)
+     - tt, as built
      - slow_hot, none
      - slow_hot, chain and input
-     - slow_hot, all
+     - slow_hot, all (local copy)
+     - slow_hot, as built
    * - gain_db
      - -7.113
      - -7.034
      - -7.024
+     - -7.053
      - -12.197
      - -12.030
      - -11.961
+     - -12.229
    * - gain_ideal_db
      - -7.008
      - -7.009
      - -7.009
+     - -7.037
      - -11.722
      - -11.723
      - -11.723
+     - -11.977
    * - package_gain_delta_db (at most 0.5)
      - 0.105
      - 0.025
      - 0.015
+     - 0.016
      - 0.475
      - 0.308
      - 0.238
+     - 0.253
    * - lo_ft_dbc (at most -20)
      - -37.96
      - -41.64
      - -42.49
+     - -42.45
      - -37.33
      - -39.67
      - -40.31
+     - -40.14
    * - supply_ripple_mv
      - 168.1
      - 33.4
      - 13.3
+     - 10.6
      - 136.7
      - 26.4
      - 10.4
+     - 8.0
    * - idd_lo_ma / idd_2lo_ma
      - 3.64 / 1.78
      - 3.63 / 1.78
      - 3.63 / 1.78
+     - 3.61 / 1.77
      - 2.36 / 0.72
      - 2.36 / 0.72
      - 2.36 / 0.71
+     - 2.30 / 0.72
+
+With the package, the gain at slow_hot is -12.23 dB, under the specification's -12 dB, while the gain row is
+held on an ideal supply. The gain margin of the next work must cover this drop as well.
 
 Most of what is left at slow_hot is the DC drop, not the ripple. The macro's 13.6 mA drops 2.7 mV across
 the two 0.1 ohm resistors, and the gain at slow_hot falls by 0.075 dB per mV of supply there. The mixer bench

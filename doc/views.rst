@@ -30,18 +30,18 @@ for card, so a stale extraction cannot pass. The row view_gain holds the absolut
      - Difference (dB)
      - lo_ft difference (dB)
    * - tt
-     - -7.0966
-     - -7.0966
-     - 0
+     - -7.1254
+     - -7.1253
+     - 0.0001
      - 0.0105
    * - slow_hot
-     - -12.014
-     - -12.014
+     - -12.2656
+     - -12.2652
      - 0.0004
-     - 0.0155
+     - 0.0157
 
-These come from ``signoff sim signoff/cutring_core.toml view --corner tt,slow_hot`` on the core as drawn before
-its supply straps and decoupling. The sign-off run's figures are in the README.
+These come from the view bench in the sign-off run that .ci/run made on a clean clone of commit 0704735. The
+finger netlist has 475 devices, so each corner took about 12 minutes of CPU there.
 
 Pessimistic bound
 -----------------
@@ -49,7 +49,8 @@ Pessimistic bound
 Magic's SG13G2 rules extract no contact-to-gate coupling, while the extracted devices carry pre_layout=0, which
 turns off the model's own allowance for it. The same folded extraction with pre_layout=1 on every MOS is
 therefore the pessimistic bound. ``make bound`` writes it and runs the mixer and core benches at slow_hot
-(benches/bound.toml), on the core with its supply straps and decoupling.
+(benches/bound.toml). The runs below were made on the core with its supply straps and decoupling, before the
+LO chain's own decoupling was added, which left the mixer at slow_hot at -11.976 dB in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +83,8 @@ supply nets as resistor networks. ``make routed`` writes the folded extraction w
 drivers' pMOS and nMOS, each load, the tail) on a supply node of its own, joined to the pins by the network
 reduced to a resistor mesh among the pin and branch nodes (``benches/supply.py --mesh``), and runs the mixer at
 tt and slow_hot on it (benches/routed.toml). The ideal figures come from the mixer bench on the same layout
-(``signoff sim signoff/cutring.toml mixer --corner tt,slow_hot --samples 0``).
+(``signoff sim signoff/cutring.toml mixer --corner tt,slow_hot --samples 0``). Both were run before the LO
+chain's decoupling was added, as the bound was.
 
 .. list-table::
    :header-rows: 1

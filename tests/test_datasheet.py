@@ -59,6 +59,14 @@ def test_result_row_takes_min_typical_and_max_in_either_order(order):
     assert datasheet.result_rows(limits, items, {}) == []
 
 
+def test_result_row_marks_a_pending_miss():
+    table = {"gain": [("slow_hot", -12.3, "dB", "layout")]}
+    limits = {"gain": {"name": "gain", "min": -12, "unit": "dB", "about": "USB gain"}}
+    items = {"gain": {"status": "fail", "pending": "the gain margin is the next work"}}
+    [line] = datasheet.result_rows(limits, items, table)
+    assert line.rstrip(" |").endswith("fail, listed in signoff/pending")
+
+
 def test_printed_reads_a_post_log_and_refuses_a_missing_one(tmp_path):
     folder = tmp_path / "cutring" / "spec" / "mixer" / "tt"
     folder.mkdir(parents=True)
