@@ -313,9 +313,10 @@ Budget against measurement
 --------------------------
 
 The mixer bench splits the USB gain into four measured steps (see the note Tones and figures). The figures
-below are from the sign-off run of commit ec9433c that the README's results come from, on the extracted core,
-at tt and slow_hot. The switch step holds the square commutation, whose ideal is 2/pi (-3.92 dB), together with the
-edges, the n/p overlap and the mixer-node pole, which this bench does not separate.
+below are from the sign-off run that .ci/run made on a clean clone of commit 0704735, on the extracted core
+(folded view), at tt and slow_hot, with those of the merged view (sign-off run of commit ec9433c) beside them.
+The switch step holds the square commutation, whose ideal is 2/pi (-3.92 dB), together with the edges, the
+n/p overlap and the mixer-node pole, which this bench does not separate.
 
 .. list-table::
    :header-rows: 1
@@ -324,34 +325,49 @@ edges, the n/p overlap and the mixer-node pole, which this bench does not separa
      - Plan at tt
      - tt
      - slow_hot
+     - tt, merged view
+     - slow_hot, merged view
    * - baseband port (step_port_db)
      - -0.2 dB
+     - +0.00 dB
+     - +0.06 dB
      - +0.22 dB
      - +0.01 dB
    * - switches, against -3.92 dB ideal (step_switches_db)
      - -5.3 dB
+     - -5.59 dB
+     - -9.65 dB
      - -4.99 dB
      - -6.52 dB
    * - RF coupling (step_coupling_db)
      - -1.0 dB
+     - -1.13 dB
+     - -1.19 dB
      - -0.82 dB
      - -0.86 dB
    * - buffer and output coupling (step_buffer_db)
      - +2.9 dB
+     - -0.32 dB
+     - -1.20 dB
      - -0.30 dB
      - -1.26 dB
    * - USB gain (gain_db)
      - -3.6 dB
+     - -7.04 dB
+     - -11.98 dB
      - -5.89 dB
      - -8.64 dB
 
 The plan's switch line adds its commutation, edges and mixer-node pole (-3.9, -0.5 and -0.9 dB), and its
-baseband lines (-0.1 and -0.1 dB) are given together as the port. The buffer is the step that falls short.
-The plan assumed Av = 1.4 from 2 x 3.5 mA, but the 96 um pair gives gm of 30 mS at 3.5 mA (a DC sweep of one
-device at tt), so Av is about 1.0 into 125 ohm in parallel with 50 ohm. Wider pairs (120 and 144 um) lost at the
-mixer-node pole what they gained in gm (Design failures, Margin for extraction). From tt to slow_hot the
-switch step loses 1.5 dB, because the drivers swing only 74 and 84 % of the supply there and the overdrive
-falls from 0.39 to 0.23 V, and the buffer loses 1.0 dB with the pair's gm at 85 C.
+baseband lines (-0.1 and -0.1 dB) are given together as the port. The buffer falls short of the plan. It
+assumed Av = 1.4 from 2 x 3.5 mA, but the 96 um pair gives gm of 30 mS at 3.5 mA (a DC sweep of one device at
+tt), so Av is about 1.0 into 125 ohm in parallel with 50 ohm. Wider pairs (120 and 144 um) lost at the
+mixer-node pole what they gained in gm (Design failures, Margin for extraction). On the folded view the
+switch step is where the gain went. Every finger now carries its gate fringe, so the drivers swing only 60
+and 70 % of the supply at slow_hot (74 and 84 % on the merged view) and the nMOS overdrive falls to 0.15 V, and
+the switch step loses 3.1 dB more than on the merged view there. The RF coupling loses 0.3 dB more, from the
+pair's larger gate capacitance.
 
-The port step is positive at tt and slow_cold because the input resistance is a little over 100 ohm there, so
-the port takes a little more voltage than a matched one would.
+The port step stays within 0.1 dB of zero on the folded view, because the input resistance is within a few
+ohms of 100 ohm (95.7 ohm at tt and 97.8 ohm at slow_hot), so the port takes about the voltage that a matched
+one would.
