@@ -116,8 +116,9 @@ or leaves a figure out. lo_x is loaded by cutring_core itself (switches on vcm, 
 at slow_cold, the buffer off), so the load follows any resizing of the drivers. lo_in_start uses the same
 load.
 
-The phase margins below, in degrees, are from the sign-off run of commit ec9433c that the README's results come
-from (the chain on its schematic, lo_x loaded by the extracted core). The first chain, with feedback time
+The phase margins below, in degrees, are from the sign-off run of commit ec9433c (the chain on its schematic, lo_x
+loaded by the extracted core, then merged into ng-finger devices). The run of commit 0704735 on the folded
+view reads 70.3 to 79.5 deg for the least of the six stages over the corners (README). The first chain, with feedback time
 constants of 0.7 ns, read 45 deg for stage 1 and 56 to 57 deg for stages 4 and 5 at tt, under the 60 deg row.
 The chain's feedback is now 0.35 ns, and stage 1's 0.25 ns (Design failures, Chain stages under 60 deg of phase
 margin, and Chain stage 1 under 60 deg with a cold, high supply). The same run reads 64.9 deg for stage 1 at

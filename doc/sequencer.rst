@@ -59,9 +59,9 @@ WAKE_CYCLES + 1 or more. A tx_on pulse shorter than one cycle therefore gives ei
 cycle of it. In silicon a request that changes close to an edge can take one cycle more to pass the
 synchroniser, which moves en and ready together.
 
-The default of 3 cycles puts ready 75 ns after en. The worst wake-up time of the extracted macro is 34 ns at
-slow_cold (burst bench with en from this sequencer, in the sign-off run of commit ec9433c that the README's
-results come from), so ready comes 41 ns after the output has settled. The wake-up time runs from en at VDD / 2 to the end of the
+The default of 3 cycles puts ready 75 ns after en. The worst wake-up time of the extracted macro is 37 ns at
+slow_cold (burst bench with en from this sequencer, sign-off run of commit 0704735 on the folded view, against
+34 ns on the merged view of commit ec9433c), so ready comes 38 ns after the output has settled. The wake-up time runs from en at VDD / 2 to the end of the
 first 20 ns window after which every window is within 1 dB of the settled gain. The specification allows
 the macro 150 ns of wake-up. A chip that wants ready to rest on that limit and not on the measured time sets
 WAKE_CYCLES to 6.
