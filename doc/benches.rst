@@ -308,7 +308,14 @@ contact that sets each branch's drop. The rows are supply_ratio at most 1 at fas
 at 105 C, and fast_hot is the hot corner with the larger currents) and supply_ir at most 10 mV at every
 corner. 10 mV is about 1 % of the 1.08 V minimum supply, which leaves the chip's grid and package the
 rest of the usual 5 % budget. Every millivolt lost on vddlo or on the drivers' ground also comes off the LO
-swing at the switch gates, where the nMOS overdrive is 226 mV at slow_hot.
+swing at the switch gates, where the nMOS overdrive is 146 mV at slow_hot (mixer bench, sign-off run of
+commit 0704735).
+
+The check covers the three supply nets alone. The drivers' output bars also carry an average current, since
+each pMOS's supply current leaves through its drain bar, the Metal2 column to the nMOS bar and that bar. From
+the branch currents at fast_hot, drv_p's 2.18 mA in its 1 um Metal2 bars is about 2.2 mA/um against 2 mA/um,
+an estimate that no bench checks. Those bars are to be widened, and the check taken over them, when the
+core is next redrawn.
 
 The branch table
 ~~~~~~~~~~~~~~~~

@@ -141,8 +141,8 @@ for any of them.
      - blocking
      - Every finger set is written as m copies of one finger (layout/fold.py), which reads the finger netlist
        to 0.0004 dB. The same extraction with pre_layout=1 is recorded as the pessimistic bound at slow_hot
-       (make bound, doc/views.rst). The core's gain at slow_hot now misses -12 dB by about 0.2 dB on the
-       honest view, and is listed as pending until the gain margin is won back.
+       (make bound, doc/views.rst). The core's gain at slow_hot now misses -12 dB by 0.27 dB on the
+       honest view (-12.27 dB, sign-off run of commit 0704735), and is listed as pending until the gain margin is won back.
      - view bench (view_gain at tt and slow_hot, folded against finger netlist) in every sign-off run; core
        and mixer benches on the folded view; make bound
    * - B2

@@ -50,7 +50,8 @@ Magic's SG13G2 rules extract no contact-to-gate coupling, while the extracted de
 turns off the model's own allowance for it. The same folded extraction with pre_layout=1 on every MOS is
 therefore the pessimistic bound. ``make bound`` writes it and runs the mixer and core benches at slow_hot
 (benches/bound.toml). The runs below were made on the core with its supply straps and decoupling, before the
-LO chain's own decoupling was added, which left the mixer at slow_hot at -11.976 dB in the sign-off run.
+LO chain's own decoupling was added. In the sign-off run of commit 0704735, with that decoupling, the mixer
+at slow_hot read the same -11.976 dB and the core bench -12.266 dB against -12.193 dB here.
 
 .. list-table::
    :header-rows: 1
