@@ -31,13 +31,14 @@ xbuf_off vbuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; parks the pair gates
 
 * SWITCH GATE BIASES
 * The replicas are stacked on vcm and carry one current, so only their threshold difference reaches
-* vcm. Resistor ends charge vbn and vbp within a few ns at wake. At slow_cold the two replicas fill
-* almost the whole supply, and the ends are sized to keep vbn and vbp 50 mV inside the rails there.
+* vcm. They run well above threshold density, so vbn - vbp reaches Vthn + |Vthp| of the switches and
+* the gates' dead zone closes. At ss the two thresholds fill the supply, so the low resistor ends let vbn
+* and vbp run into the rails there, which is the most overdrive that the swing allows within them.
 xrep_on_p rep_top enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; power-down switch, 85 ohm
-xrep_top rep_top rep_n vss rppd w=1u l=4u ; 1.1 kohm for the slow_cold margin of vbn
-xrep_n rep_n rep_n vcm vss sg13_lv_nmos w=480u l=0.13u ng=240 ; twenty nMOS switches, near threshold density
-xrep_p rep_p rep_p vcm vdd sg13_lv_pmos w=1200u l=0.13u ng=600 ; twenty pMOS switches at the same current
-xrep_bot rep_p rep_bot vss rppd w=1u l=4.5u ; 1.23 kohm, the pMOS replica needs the wider margin
+xrep_top rep_top rep_n vss rppd w=1u l=1.5u ; 450 ohm, vbn 10 mV under vdd at slow_cold
+xrep_n rep_n rep_n vcm vss sg13_lv_nmos w=30u l=0.13u ng=10 ; about one nMOS switch, above threshold density at its current
+xrep_p rep_p rep_p vcm vdd sg13_lv_pmos w=75u l=0.13u ng=25 ; about one pMOS switch, same finger as the quad
+xrep_bot rep_p rep_bot vss rppd w=1u l=1.7u ; 500 ohm, the pMOS replica needs the wider margin
 xrep_on_n rep_bot ena vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; power-down switch, 80 ohm like xrep_on_p
 
 * OUTPUT SWITCHES AND PARKING
