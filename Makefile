@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup setup-test layout extract bound layout-png supply-mesh routed rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed flow model model-params records datasheet clean
+.PHONY: all setup setup-test layout extract bound-netlist bound layout-png supply-mesh routed rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed flow model model-params records datasheet clean
 
 all: mixer
 
@@ -24,14 +24,16 @@ extract: layout
 	$(PYTHON) layout/fold.py build/extracted/cutring_core.spice build/extracted/cutring_core_folded.spice
 
 # PESSIMISTIC BOUND
-# The folded extraction with the model's contact-to-gate allowance back on (pre_layout=1), at slow_hot
-bound: extract
-	@mkdir -p build/bound
+# The folded extraction with the model's contact-to-gate allowance back on (pre_layout=1), which
+# signoff/cutring_bound.toml judges at slow_hot
+bound-netlist: extract
 	sed 's/pre_layout=0/pre_layout=1/' build/extracted/cutring_core_folded.spice > build/extracted/cutring_core_bound.spice
 	@grep -q 'pre_layout=1' build/extracted/cutring_core_bound.spice || { echo "bound: no device carries pre_layout" >&2; exit 1; }
-	signoff sim benches/bound.toml mixer --corner slow_hot | tee build/bound/mixer.log
-	signoff sim benches/bound.toml core --corner slow_hot | tee build/bound/core.log
-	@echo "bound: logs in build/bound"
+
+bound: bound-netlist
+	@mkdir -p build/bound
+	signoff sim signoff/cutring_bound.toml mixer core --corner slow_hot -j 2 | tee build/bound/bound.log
+	@echo "bound: log in build/bound/bound.log"
 
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py
@@ -63,7 +65,7 @@ bench: extract rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
-test: setup-test extract rtl tones signoff
+test: setup-test extract bound-netlist rtl tones signoff
 
 tones:
 	$(PYTHON) -m pytest -q tests
