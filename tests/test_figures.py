@@ -197,6 +197,65 @@ def test_overdrive_refuses_missing_column_polarity_and_devices():
         figures.least_peak_overdrive(window, "gate", (), LO, +1)
 
 
+def conduction_columns(gate_n, gate_p, vth_n=0.25, vth_p=-0.25, source_2=0.6):
+    return {
+        "gn": lambda time: gate_n + 0.5 * np.cos(2 * np.pi * LO * time),
+        "gp": lambda time: gate_p + 0.5 * np.cos(2 * np.pi * LO * time),
+        "source_1": lambda time: np.full_like(time, 0.6),
+        "source_2": lambda time: np.full_like(time, source_2),
+        "vth_n": lambda time: np.full_like(time, vth_n),
+        "vth_p": lambda time: np.full_like(time, vth_p),
+    }
+
+
+NMOS = (("source_1", "vth_n"), ("source_2", "vth_n"))
+PMOS = (("source_1", "vth_p"), ("source_2", "vth_p"))
+
+
+def test_dead_zone_of_gates_at_their_sources():
+    # each pair conducts while |cos| > 0.5, a third of the period each
+    window = drive_window(conduction_columns(0.6, 0.6))
+    dead, overlap = figures.conduction_fractions(window, "gn", "gp", NMOS, PMOS)
+    assert dead == pytest.approx(1 / 3, abs=2e-3)
+    assert overlap == 0.0
+
+
+def test_gate_biases_past_threshold_overlap():
+    # nMOS on while cos > -0.1, pMOS on while cos < 0.1
+    window = drive_window(conduction_columns(0.9, 0.3))
+    dead, overlap = figures.conduction_fractions(window, "gn", "gp", NMOS, PMOS)
+    assert dead == 0.0
+    assert overlap == pytest.approx(2 / np.pi * np.arcsin(0.1), abs=2e-3)
+
+
+@pytest.mark.parametrize("gate_n, gate_p", [(0.75, 0.6), (0.6, 0.45)])
+def test_dead_zone_with_one_bias_shifted(gate_n, gate_p):
+    # one pair conducts beyond cos = 0.2 (or -0.2) and the other beyond cos = -0.5 (or 0.5)
+    window = drive_window(conduction_columns(gate_n, gate_p))
+    dead, overlap = figures.conduction_fractions(window, "gn", "gp", NMOS, PMOS)
+    assert dead == pytest.approx((np.arccos(-0.5) - np.arccos(0.2)) / np.pi, abs=2e-3)
+    assert overlap == 0.0
+
+
+@pytest.mark.parametrize("source_2", [0.55, 0.65])
+def test_either_switch_makes_its_pair_conduct(source_2):
+    # a source 50 mV off lets one switch of each pair conduct 0.1 earlier in cos, whichever source it is
+    window = drive_window(conduction_columns(0.6, 0.6, source_2=source_2))
+    dead, _ = figures.conduction_fractions(window, "gn", "gp", NMOS, PMOS)
+    assert dead == pytest.approx((np.arccos(-0.4) - np.arccos(0.5)) / np.pi, abs=2e-3)
+
+
+def test_conduction_refuses_bad_inputs():
+    window = drive_window(conduction_columns(0.6, 0.6))
+    with pytest.raises(figures.MeasurementError, match="no device"):
+        figures.conduction_fractions(window, "gn", "gp", NMOS, ())
+    with pytest.raises(tones.WaveformError, match="no column"):
+        figures.conduction_fractions(window, "gn", "gate", NMOS, PMOS)
+    with pytest.raises(figures.MeasurementError, match="not a threshold"):
+        figures.conduction_fractions(drive_window(conduction_columns(0.6, 0.6, vth_n=0.0)), "gn", "gp", NMOS,
+                                     PMOS)
+
+
 def test_baseband_feedthrough_keeps_its_sign():
     assert figures.baseband_ft_dbc(0.004, 0.04) == pytest.approx(-20.0, abs=1e-12)
     assert figures.baseband_ft_dbc(0.08, 0.04) == pytest.approx(20 * math.log10(2), abs=1e-12)

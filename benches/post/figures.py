@@ -164,6 +164,32 @@ def least_peak_overdrive(window, gate, devices, frequency, polarity):
     return least
 
 
+def conduction_fractions(window, gate_n, gate_p, nmos, pmos):
+    """Fractions of the window in which no switch conducts (dead zone) and in which both kinds do (overlap).
+
+    nmos and pmos hold a (source column, threshold column) pair for each switch, as in least_peak_overdrive.
+    A pair conducts while either of its switches has a positive overdrive against its own threshold.
+    """
+    if not nmos or not pmos:
+        raise MeasurementError("no device to take the conduction from")
+
+    def conducting(gate, devices, polarity):
+        on = np.zeros(len(window.time), dtype=bool)
+        for source, threshold in devices:
+            levels = window[threshold]
+            if np.ptp(levels) > 1e-6:
+                raise MeasurementError(f"threshold column {threshold} is not constant")
+            vth = abs(float(levels[0]))
+            if not 0 < vth < 1.5:
+                raise MeasurementError(f"threshold {threshold} of {levels[0]:.4g} V is not a threshold voltage")
+            on |= polarity * (window[gate] - window[source]) > vth
+        return on
+
+    n_on = conducting(gate_n, nmos, +1)
+    p_on = conducting(gate_p, pmos, -1)
+    return float(np.mean(~n_on & ~p_on)), float(np.mean(n_on & p_on))
+
+
 # GAIN STEPS
 
 def matched_baseband_v(stimulus):
