@@ -50,6 +50,7 @@ let mxdiff = v(xdut.xcore.mxp) - v(xdut.xcore.mxn)
 let gcm = (v(xdut.xcore.bgp) + v(xdut.xcore.bgn)) / 2
 let gdiff = v(xdut.xcore.bgp) - v(xdut.xcore.bgn)
 let dcm = (v(rfp) + v(rfn)) / 2
+let rfdiff = v(rfp) - v(rfn)
 let i_rf = -i(vdd_rf)
 let i_lo = -i(vdd_lo)
 let i_lo_in = -i(vdd_lo_in)
@@ -66,7 +67,7 @@ let vth_mn1 = 0*time + $vth_mn1
 let vth_mn2 = 0*time + $vth_mn2
 let vth_mp1 = 0*time + $vth_mp1
 let vth_mp2 = 0*time + $vth_mp2
-linearize out bbin ibb mxdiff gcm gdiff dcm i_rf i_lo i_lo_in i_bias drv_n drv_p gn gp bb_p bb_n v_iref i_iref vth_mn1 vth_mn2 vth_mp1 vth_mp2
-wrdata mixer.txt out bbin ibb mxdiff gcm gdiff dcm i_rf i_lo i_lo_in i_bias drv_n drv_p gn gp bb_p bb_n v_iref i_iref vth_mn1 vth_mn2 vth_mp1 vth_mp2
+linearize out bbin ibb mxdiff gcm gdiff dcm rfdiff i_rf i_lo i_lo_in i_bias drv_n drv_p gn gp bb_p bb_n v_iref i_iref vth_mn1 vth_mn2 vth_mp1 vth_mp2
+wrdata mixer.txt out bbin ibb mxdiff gcm gdiff dcm rfdiff i_rf i_lo i_lo_in i_bias drv_n drv_p gn gp bb_p bb_n v_iref i_iref vth_mn1 vth_mn2 vth_mp1 vth_mp2
 .endc
 .end
