@@ -204,6 +204,126 @@ def test_baseband_feedthrough_keeps_its_sign():
         figures.baseband_ft_dbc(0.004, 0.0)
 
 
+# LO AT THE PINS AND SPURS
+
+def test_lo_cm_is_against_the_differential_usb():
+    # 96 mV of LO on (rfp + rfn) / 2 against 48 mV of USB on rfp - rfn, whatever their phases
+    assert figures.lo_cm_dbc(0.096 * np.exp(2.5j), 0.048 * np.exp(0.3j)) == pytest.approx(20 * math.log10(2), abs=1e-12)
+    assert figures.lo_cm_dbc(0.012j, -0.048) == pytest.approx(-12.0412, abs=1e-4)
+    with pytest.raises(figures.MeasurementError, match="no USB at rfp - rfn"):
+        figures.lo_cm_dbc(0.096, 0.0)
+    with pytest.raises(figures.MeasurementError, match="no USB at rfp - rfn"):
+        figures.lo_cm_dbc(0.096, 1e-9)
+
+
+def balun_levels(lo_cm, lo_diff, usb_cm, usb_diff, gain_db=0.5, phase_deg=5.0):
+    """LO against USB through the balun for each of the four signs, from the pins' own phasors."""
+    lo_p, lo_n = lo_cm + lo_diff / 2, lo_cm - lo_diff / 2
+    usb_p, usb_n = usb_cm + usb_diff / 2, usb_cm - usb_diff / 2
+    levels = []
+    for gain in (10 ** (gain_db / 20), 10 ** (-gain_db / 20)):
+        for phase in (math.radians(phase_deg), -math.radians(phase_deg)):
+            arm = gain * complex(math.cos(phase), math.sin(phase))
+            levels.append(20 * math.log10(abs(lo_p - arm * lo_n) / abs(usb_p - arm * usb_n)))
+    return levels
+
+
+def test_balun_imbalance_is_half_a_db_and_five_degrees():
+    assert figures.BALUN_GAIN_DB == 0.5
+    assert figures.BALUN_PHASE_DEG == 5.0
+
+
+def test_balun_passes_common_mode_by_its_imbalance():
+    # LO of 0.1 V only in common mode, USB of 0.1 V only across the pins. Each pin carries the LO at 0.1 V
+    # and the USB at +-0.05 V, so the balun gives 0.1 (1 - a) of LO and 0.05 (1 + a) of USB, a = g exp(j phi).
+    # |1 - a| / |1 + a| is the same for g and 1/g and for +phi and -phi:
+    # g = 10^(-0.5/20) = 0.944061, cos 5 deg = 0.996195, 1 + g^2 = 1.891251, 2 g cos phi = 1.880937,
+    # sqrt(0.010314 / 3.772188) = 0.052290, so 20 log10(2 * 0.052290) = -19.611 dB.
+    assert figures.balun_lo_dbc(0.1, 0.0, 0.0, 0.1) == pytest.approx(-19.611, abs=1e-3)
+    assert figures.balun_lo_dbc(0.1j, 0.0, 0.0, -0.1) == pytest.approx(-19.611, abs=1e-3)
+    # Twice the USB is 6 dB lower, and a perfect balun takes out the common mode entirely
+    assert figures.balun_lo_dbc(0.1, 0.0, 0.0, 0.2) == pytest.approx(-19.611 - 6.0206, abs=1e-3)
+    assert figures.balun_lo_dbc(0.1, 0.0, 0.0, 0.1, gain_db=0.0, phase_deg=0.0) == -math.inf
+
+
+def test_perfect_balun_reads_the_differential_lo():
+    # v_p - v_n is the differential phasor, so the common mode of either tone does not count
+    assert figures.balun_lo_dbc(0.3, 0.01j, 0.05, 0.1, gain_db=0.0, phase_deg=0.0) == \
+        pytest.approx(-20.0, abs=1e-9)
+
+
+BALUN_CASE = (0.1 * np.exp(0.4j), 0.02 * np.exp(1.3j), 0.003 * np.exp(0.7j), 0.1 * np.exp(0.3j))
+
+
+def swap_pins(lo_cm, lo_diff, usb_cm, usb_diff):
+    return lo_cm, -lo_diff, usb_cm, -usb_diff
+
+
+def conjugate(*phasors):
+    return tuple(np.conj(phasor) for phasor in phasors)
+
+
+@pytest.mark.parametrize("case", [
+    BALUN_CASE,
+    swap_pins(*BALUN_CASE),
+    conjugate(*BALUN_CASE),
+    swap_pins(*conjugate(*BALUN_CASE)),
+], ids=["as_is", "pins_swapped", "conjugated", "both"])
+def test_balun_prints_the_worst_of_the_four_signs(case):
+    levels = balun_levels(*case)
+    assert max(levels) - min(levels) > 2.0
+    assert figures.balun_lo_dbc(*case) == pytest.approx(max(levels), abs=1e-9)
+
+
+def test_balun_worst_sign_moves_with_the_inputs():
+    # Swapping the pins turns (g, phi) into (1/g, -phi) and conjugating turns phi into -phi, so across the
+    # cases above the worst sign is each of the four in turn: a choice of one fixed sign would fail there.
+    cases = [BALUN_CASE, swap_pins(*BALUN_CASE), conjugate(*BALUN_CASE), swap_pins(*conjugate(*BALUN_CASE))]
+    worst = [int(np.argmax(balun_levels(*case))) for case in cases]
+    assert sorted(worst) == [0, 1, 2, 3]
+    assert figures.balun_lo_dbc(*BALUN_CASE) == pytest.approx(figures.balun_lo_dbc(*swap_pins(*BALUN_CASE)), abs=1e-9)
+
+
+def test_balun_without_usb_is_refused():
+    with pytest.raises(figures.MeasurementError, match="no USB at rfp - rfn"):
+        figures.balun_lo_dbc(0.1, 0.01, 0.003, 0.0)
+    # A USB whose common mode and difference cancel through one of the four balun signs, (g, +phi) with
+    # g = 10^(0.5/20): v_p = a v_n with a = g exp(j phi) when d = 2 cm (a - 1) / (a + 1)
+    arm = 10 ** (0.5 / 20) * np.exp(1j * math.radians(5.0))
+    with pytest.raises(figures.MeasurementError, match="no USB at the balun's output"):
+        figures.balun_lo_dbc(0.1, 0.01, 0.1, 0.2 * (arm - 1) / (arm + 1))
+
+
+def test_spur_frequencies():
+    assert figures.spur_frequencies(STIMULUS) == pytest.approx(
+        {"2lo_minus_bb": 11.45e9, "2lo_plus_bb": 11.75e9, "3lo_minus_bb": 17.25e9, "3lo_plus_bb": 17.55e9})
+
+
+@pytest.mark.parametrize("lower", [True, False])
+def test_spurs_are_read_on_their_own_frequencies(lower):
+    # -27 dBc at one side of 2LO and -17 dBc at the other side of 3LO, nothing on the mirror frequencies
+    spur_2, spur_3 = USB_AMPLITUDE * 10 ** (-27 / 20), USB_AMPLITUDE * 10 ** (-17 / 20)
+    sign = -1 if lower else +1
+    window = drive_window({"out": lambda time: 0.01
+                           + USB_AMPLITUDE * np.cos(2 * np.pi * STIMULUS.usb_hz * time + 0.3)
+                           + 0.03 * np.cos(2 * np.pi * LO * time)
+                           + spur_2 * np.cos(2 * np.pi * (2 * LO + sign * 150e6) * time + 1.1)
+                           + spur_3 * np.cos(2 * np.pi * (3 * LO - sign * 150e6) * time - 0.5)})
+    levels = figures.spurs_dbc(window, STIMULUS)
+    present = ("2lo_minus_bb", "3lo_plus_bb") if lower else ("2lo_plus_bb", "3lo_minus_bb")
+    absent = [name for name in levels if name not in present]
+    assert levels[present[0]] == pytest.approx(-27.0, abs=1e-6)
+    assert levels[present[1]] == pytest.approx(-17.0, abs=1e-6)
+    assert all(levels[name] < -150 for name in absent), levels
+
+
+def test_spurs_against_a_window_without_usb_are_refused():
+    window = drive_window({"out": lambda time: 0.01 * np.cos(2 * np.pi * (2 * LO - 150e6) * time)})
+    window.record.columns["out"][:] = 0.0
+    with pytest.raises(figures.MeasurementError, match="no USB"):
+        figures.spurs_dbc(window, STIMULUS)
+
+
 # COMPRESSION
 
 def levels_from(gain, losses, inputs):

@@ -77,6 +77,68 @@ def baseband_ft_dbc(baseband_amplitude, usb_amplitude):
     return _relative_db(baseband_amplitude, usb_amplitude)
 
 
+# LO AT THE PINS AND SPURS
+
+# Imbalance of the off-chip balun that lo_balun_dbc assumes: amplitude in dB and phase in degrees, each
+# taken with both signs.
+BALUN_GAIN_DB = 0.5
+BALUN_PHASE_DEG = 5.0
+
+# A USB under 1 uV at the pins counts as none. The bench's is tens of mV, and where there is no tone the
+# tone code reads the rounding of the printed samples, of the order of 1 nV or less.
+PIN_USB_FLOOR_V = 1e-6
+
+# Output spurs as (name, LO harmonic, sign of the baseband): 2LO - BB, 2LO + BB, 3LO - BB, 3LO + BB
+SPURS = (("2lo_minus_bb", 2, -1), ("2lo_plus_bb", 2, +1), ("3lo_minus_bb", 3, -1), ("3lo_plus_bb", 3, +1))
+
+
+def _pin_usb(usb, where="rfp - rfn"):
+    if not abs(usb) >= PIN_USB_FLOOR_V:
+        raise MeasurementError(f"no USB at {where} to refer to ({abs(usb):.3g} V, under {PIN_USB_FLOOR_V:g} V)")
+    return abs(usb)
+
+
+def lo_cm_dbc(lo_cm, usb_diff):
+    """LO on (rfp + rfn) / 2 against the USB on rfp - rfn, both complex peak amplitudes, in dB."""
+    reference = _pin_usb(usb_diff)
+    if abs(lo_cm) == 0:
+        return -math.inf
+    return 20.0 * math.log10(abs(lo_cm) / reference)
+
+
+def balun_lo_dbc(lo_cm, lo_diff, usb_cm, usb_diff, gain_db=BALUN_GAIN_DB, phase_deg=BALUN_PHASE_DEG):
+    """LO against USB at the output of an imbalanced balun on rfp and rfn, worst of the four signs, in dB.
+
+    Arguments are the complex LO and USB amplitudes of (rfp + rfn) / 2 and of rfp - rfn. Each pin is
+    v_p = cm + d / 2 and v_n = cm - d / 2, and the balun's output is taken as v_p - g exp(j phi) v_n, with
+    g = 10^(+-gain_db / 20) and phi = +-phase_deg. The LO and the USB go through the same balun.
+    """
+    _pin_usb(usb_diff)
+    lo_p, lo_n = lo_cm + lo_diff / 2, lo_cm - lo_diff / 2
+    usb_p, usb_n = usb_cm + usb_diff / 2, usb_cm - usb_diff / 2
+    worst = -math.inf
+    for gain_sign in (+1, -1):
+        for phase_sign in (+1, -1):
+            arm = 10.0 ** (gain_sign * gain_db / 20.0) * np.exp(1j * math.radians(phase_sign * phase_deg))
+            lo = abs(lo_p - arm * lo_n)
+            usb = _pin_usb(usb_p - arm * usb_n, "the balun's output")
+            level = 20.0 * math.log10(lo / usb) if lo > 0 else -math.inf
+            worst = max(worst, level)
+    return worst
+
+
+def spur_frequencies(stimulus):
+    """{name: frequency} of the output spurs in SPURS."""
+    return {name: harmonic * stimulus.lo_hz + sign * stimulus.baseband_hz for name, harmonic, sign in SPURS}
+
+
+def spurs_dbc(window, stimulus, output="out"):
+    """Each spur of SPURS on the output against the window's USB, as {name: dBc}."""
+    frequencies = spur_frequencies(stimulus)
+    levels = window.tones(output, [stimulus.usb_hz, *frequencies.values()])
+    return {name: _relative_db(level, levels[0]) for name, level in zip(frequencies, levels[1:])}
+
+
 def two_windows(record, settle=SETTLE_S):
     """Windows [settle, settle + 20 ns) and [settle + 20 ns, settle + 40 ns), and both together."""
     return (record.window(settle, WINDOW_S),
