@@ -79,8 +79,23 @@ IMPEDANCE = 96.0 + 12.0j
 VTH = (0.45, 0.50, -0.48, 0.52)
 
 
-def mixer_columns(usb=0.04, usb_second=None, lsb=0.004, lo=0.002, stop=50e-9, vth=VTH, gp=None):
+# LO and USB at the pins: (rfp + rfn) / 2 carries 96 mV of LO, rfp - rfn 48 mV of USB
+PIN_LO_CM = 0.096 * np.exp(2.5j)
+PIN_USB_CM = 0.002
+PIN_LO_DIFF = 0.006 * np.exp(-1.1j)
+PIN_USB_DIFF = 0.048 * np.exp(0.3j)
+
+
+def phasor_tone(phasor, frequency, time):
+    return tone(abs(phasor), frequency, np.angle(phasor), time)
+
+
+def mixer_columns(usb=0.04, usb_second=None, lsb=0.004, lo=0.002, stop=50e-9, vth=VTH, gp=None, spurs=None,
+                  pin_sign=1):
+    """Columns of mixer.txt. spurs maps a frequency to a peak amplitude on out; pin_sign -1 swaps rfp and rfn."""
     time = span(stop=stop)
+    spur_out = sum((tone(amplitude, frequency, 0.8, time) for frequency, amplitude in (spurs or {}).items()),
+                   np.zeros_like(time))
     gp = 0.3 - tone(0.36, LO, 0.0, time) if gp is None else gp(time)
     second = time >= 30e-9 - STEP / 2
     usb_amplitude = np.where(second, usb if usb_second is None else usb_second, usb)
@@ -89,13 +104,16 @@ def mixer_columns(usb=0.04, usb_second=None, lsb=0.004, lo=0.002, stop=50e-9, vt
     return {
         "time": time,
         "out": 0.01 + tone(usb_amplitude, USB, 0.3, time) + tone(lsb, LSB, -0.7, time) + tone(lo, LO, 1.9, time)
-        + tone(0.001, BB, 0.4, time),
+        + tone(0.001, BB, 0.4, time) + spur_out,
         "bbin": tone(abs(bb), BB, np.angle(bb), time),
         "ibb": tone(abs(current), BB, np.angle(current), time),
         "gcm": 0.6 + tone(0.08, LO, 0.5, time) + tone(0.01, 2 * LO, 0.0, time),
         "mxdiff": tone(0.05, USB, -0.2, time) + tone(0.3, LO, 0.0, time),
         "gdiff": tone(0.0015, LO, -0.4, time) + tone(0.04, USB, 0.1, time),
-        "dcm": 0.7 + tone(0.096, LO, 2.5, time) + tone(0.002, USB, 0.0, time),
+        "dcm": 0.7 + phasor_tone(PIN_LO_CM, LO, time) + phasor_tone(PIN_USB_CM, USB, time),
+        # a strong LSB as well, which a figure read on the wrong sideband would pick up
+        "rfdiff": pin_sign * (phasor_tone(PIN_USB_DIFF, USB, time) + phasor_tone(PIN_LO_DIFF, LO, time)
+                              + tone(0.03, LSB, 0.2, time)),
         "i_rf": np.where(second, 7.2e-3, 7.0e-3) + tone(1e-3, LO, 0.0, time),
         "i_lo": 5e-3 + tone(2e-3, 2 * LO, 0.0, time),
         "i_lo_in": np.full_like(time, 0.8e-3),
@@ -130,7 +148,9 @@ def test_mixer_figures(mixer_case, post):
                            "step_switches_db", "step_coupling_db", "step_buffer_db", "lo_cm_gate_mv",
                            "lo_diff_gate_mv", "cm_gain_pair", "drv_n_low_v", "drv_n_high_v", "drv_p_low_v",
                            "drv_p_high_v", "drv_n_swing_pct", "drv_p_swing_pct", "overdrive_n_mv",
-                           "overdrive_p_mv", "iref_ua", "iref_v"}
+                           "overdrive_p_mv", "iref_ua", "iref_v", "lo_cm_out_dbc", "lo_balun_dbc",
+                           "spur_2lo_minus_bb_dbc", "spur_2lo_plus_bb_dbc", "spur_3lo_minus_bb_dbc",
+                           "spur_3lo_plus_bb_dbc"}
     assert values["gain_db"] == pytest.approx(gain(0.0401), abs=2e-4)
     assert values["gain_w1_db"] == pytest.approx(gain(0.04), abs=2e-4)
     assert values["lo_ft_dbc"] == pytest.approx(20 * math.log10(0.002 / 0.0401), abs=2e-4)
@@ -244,7 +264,7 @@ def test_mixer_short_record_is_refused(tmp_path, post):
 def test_mixer_record_cut_inside_a_row_is_refused(mixer_case, tmp_path, post):
     text = (mixer_case / "mixer.txt").read_text()
     (tmp_path / "mixer.txt").write_text(text[:len(text) - 40])
-    refused(post("mixer.py", tmp_path), "fields, expected 24")
+    refused(post("mixer.py", tmp_path), "fields, expected 25")
 
 
 def test_mixer_without_tone_at_the_mixer_nodes_is_refused(tmp_path, post):
@@ -270,12 +290,68 @@ def test_mixer_garbled_record_is_refused(mixer_case, tmp_path, post):
     refused(post("mixer.py", tmp_path), "line 20001: .* is not a number")
 
 
-@pytest.mark.parametrize("column", ["i_bias", "drv_p", "vth_mn2", "i_iref"])
+@pytest.mark.parametrize("column", ["i_bias", "drv_p", "vth_mn2", "i_iref", "rfdiff", "dcm"])
 def test_mixer_missing_column_is_refused(tmp_path, post, column):
     columns = mixer_columns()
     del columns[column]
     write_wrdata(tmp_path / "mixer.txt", columns)
     refused(post("mixer.py", tmp_path), f"no column {column}")
+
+
+def balun_worst_dbc(lo_cm, lo_diff, usb_cm, usb_diff):
+    """Worst LO against USB of the four balun signs, 0.5 dB and 5 degrees, from each pin's phasors."""
+    levels = []
+    for gain in (10 ** (0.5 / 20), 10 ** (-0.5 / 20)):
+        for phase in (5.0, -5.0):
+            arm = gain * np.exp(1j * math.radians(phase))
+            lo = (lo_cm + lo_diff / 2) - arm * (lo_cm - lo_diff / 2)
+            usb = (usb_cm + usb_diff / 2) - arm * (usb_cm - usb_diff / 2)
+            levels.append(20 * math.log10(abs(lo) / abs(usb)))
+    return max(levels)
+
+
+@pytest.mark.parametrize("pin_sign", [1, -1])
+def test_mixer_lo_at_the_pins(tmp_path, post, pin_sign):
+    # The common mode's LO is twice the differential USB. Read against the LSB, the LO on rfp - rfn, or
+    # d / 2 it would be another number; swapping rfp and rfn changes none of the figures.
+    write_wrdata(tmp_path / "mixer.txt", mixer_columns(pin_sign=pin_sign))
+    values = figures_of(post("mixer.py", tmp_path))
+    assert values["lo_cm_out_dbc"] == pytest.approx(20 * math.log10(2), abs=2e-4)
+    expected = balun_worst_dbc(PIN_LO_CM, PIN_LO_DIFF, PIN_USB_CM, PIN_USB_DIFF)
+    assert values["lo_balun_dbc"] == pytest.approx(expected, abs=2e-4)
+    # above the LO across the pins alone (-18.06 dB), since the common mode adds through the imbalance
+    assert values["lo_balun_dbc"] > 20 * math.log10(0.006 / 0.048) + 1.0
+
+
+@pytest.mark.parametrize("lower", [True, False])
+def test_mixer_spurs_on_their_own_frequencies(tmp_path, post, lower):
+    # -27 dBc on one side of 2LO and -17 dBc on the other side of 3LO against the second window's USB
+    sign = -1 if lower else 1
+    spurs = {2 * LO + sign * BB: 0.0401 * 10 ** (-27 / 20), 3 * LO - sign * BB: 0.0401 * 10 ** (-17 / 20)}
+    write_wrdata(tmp_path / "mixer.txt", mixer_columns(usb=0.04, usb_second=0.0401, spurs=spurs))
+    values = figures_of(post("mixer.py", tmp_path))
+    spur_2, spur_3 = ("spur_2lo_minus_bb_dbc", "spur_3lo_plus_bb_dbc") if lower else \
+        ("spur_2lo_plus_bb_dbc", "spur_3lo_minus_bb_dbc")
+    assert values[spur_2] == pytest.approx(-27.0, abs=2e-4)
+    assert values[spur_3] == pytest.approx(-17.0, abs=2e-4)
+    for name in {"spur_2lo_minus_bb_dbc", "spur_2lo_plus_bb_dbc", "spur_3lo_minus_bb_dbc",
+                 "spur_3lo_plus_bb_dbc"} - {spur_2, spur_3}:
+        assert values[name] < -100, name
+
+
+def test_mixer_without_usb_at_the_pins_is_refused(tmp_path, post):
+    columns = mixer_columns()
+    columns["rfdiff"] = tone(0.006, LO, 0.0, columns["time"])
+    write_wrdata(tmp_path / "mixer.txt", columns)
+    refused(post("mixer.py", tmp_path), "no USB at rfp - rfn")
+
+
+def test_mixer_record_without_rfdiff_is_refused(tmp_path, post):
+    # a record from before the rfdiff column: no figure at all, not the old figures alone
+    columns = mixer_columns()
+    del columns["rfdiff"]
+    write_wrdata(tmp_path / "mixer.txt", columns)
+    refused(post("mixer.py", tmp_path), "no column rfdiff")
 
 
 # LO DRIVE

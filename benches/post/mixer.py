@@ -25,7 +25,8 @@ def measure():
     vdd = figures.supply(args)
 
     record = tones.read_wrdata(folder / "mixer.txt")
-    record.require("out", "bbin", "ibb", "mxdiff", "gcm", "gdiff", "dcm", *BRANCHES, *DRIVE, *REFERENCE)
+    record.require("out", "bbin", "ibb", "mxdiff", "gcm", "gdiff", "dcm", "rfdiff", *BRANCHES, *DRIVE,
+                   *REFERENCE)
     first, second, both = figures.two_windows(record, args.settle_ns * 1e-9)
 
     # GAIN AND SIDEBANDS
@@ -48,6 +49,12 @@ def measure():
     drain_cm = second.tone("dcm", stimulus.lo_hz)
     if abs(gate_cm) == 0:
         raise figures.MeasurementError("no LO common mode at the pair's gates")
+
+    # LO AT THE RF PINS AND OUTPUT SPURS
+    # LO and USB on (rfp + rfn) / 2 and on rfp - rfn, read at the same instants
+    pin_lo_cm, pin_usb_cm = second.tones("dcm", [stimulus.lo_hz, stimulus.usb_hz])
+    pin_lo_diff, pin_usb_diff = second.tones("rfdiff", [stimulus.lo_hz, stimulus.usb_hz])
+    spurs = figures.spurs_dbc(second, stimulus)
 
     # LO DRIVE AT THE SWITCHES
     drv_n_low, drv_n_high = figures.swing(second, "drv_n", stimulus.lo_hz)
@@ -84,6 +91,9 @@ def measure():
         "overdrive_p_mv": overdrive_p * 1e3,
         "iref_ua": both.mean("i_iref") * 1e6,
         "iref_v": both.mean("v_iref"),
+        "lo_cm_out_dbc": figures.lo_cm_dbc(pin_lo_cm, pin_usb_diff),
+        "lo_balun_dbc": figures.balun_lo_dbc(pin_lo_cm, pin_lo_diff, pin_usb_cm, pin_usb_diff),
+        **{f"spur_{name}_dbc": level for name, level in spurs.items()},
     })
 
 
