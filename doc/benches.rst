@@ -25,8 +25,9 @@ slow_hot moved by 0.02 dB, at a third of the CPU time.
        the two windows' gains differ by more than 0.05 dB.
      - gain_db, lo_ft_dbc, power_mw, and for the review's findings the power of each branch, rin_bb_ohm,
        lo_cm_gate_mv, lo_diff_gate_mv, cm_gain_pair, bb_ft_dbc, the drivers' levels and swing, each switch
-       pair's least peak overdrive, iref_ua and iref_v, and the gain steps step_port_db, step_switches_db,
-       step_coupling_db and step_buffer_db
+       pair's least peak overdrive, iref_ua and iref_v, the gain steps step_port_db, step_switches_db,
+       step_coupling_db and step_buffer_db, and lo_cm_out_dbc, lo_balun_dbc and the output spurs
+       spur_2lo_minus_bb_dbc, spur_2lo_plus_bb_dbc, spur_3lo_minus_bb_dbc and spur_3lo_plus_bb_dbc
    * - lodrive
      - The mixer run at +3 and at -6 dBm of LO.
      - gain_delta_db (low-LO gain less high-LO gain)
@@ -96,6 +97,16 @@ compliance that the chip's reference generator must give the macro. At slow_cold
 50 uA into 0.73 V from 1.08 V, which leaves it 0.35 V.
 
 The figures of every corner, from the sign-off run on the extracted core, are in the README.
+
+LO at the RF pins and spurs
+---------------------------
+
+lo_cm_out_dbc is the 5.8 GHz phasor of (rfp + rfn) / 2 (column ``dcm``) against the USB phasor of rfp - rfn (column
+``rfdiff``), and lo_balun_dbc is the LO against the USB after an off-chip balun of 0.5 dB and 5 degrees imbalance
+(v_p - g exp(j phi) v_n on the pins' phasors, constants ``BALUN_GAIN_DB`` and ``BALUN_PHASE_DEG`` in
+benches/post/figures.py), printed as the worst (highest) of the four sign combinations. The four spur figures are
+the tones on ``out`` at 2 or 3 times 5.8 GHz, less or plus 150 MHz, against the USB on ``out``; all are read in the
+second window and have no sign-off row.
 
 Loop bench
 ----------
