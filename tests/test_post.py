@@ -148,7 +148,7 @@ def test_mixer_figures(mixer_case, post):
                            "step_switches_db", "step_coupling_db", "step_buffer_db", "lo_cm_gate_mv",
                            "lo_diff_gate_mv", "cm_gain_pair", "drv_n_low_v", "drv_n_high_v", "drv_p_low_v",
                            "drv_p_high_v", "drv_n_swing_pct", "drv_p_swing_pct", "overdrive_n_mv",
-                           "overdrive_p_mv", "iref_ua", "iref_v", "lo_cm_out_dbc", "lo_balun_dbc",
+                           "overdrive_p_mv", "dead_zone_pct", "overlap_pct", "iref_ua", "iref_v", "lo_cm_out_dbc", "lo_balun_dbc",
                            "spur_2lo_minus_bb_dbc", "spur_2lo_plus_bb_dbc", "spur_3lo_minus_bb_dbc",
                            "spur_3lo_plus_bb_dbc"}
     assert values["gain_db"] == pytest.approx(gain(0.0401), abs=2e-4)
@@ -198,6 +198,27 @@ def test_mixer_overdrive_of_the_weaker_switch(tmp_path, post, vth, overdrive_n, 
     values = figures_of(post("mixer.py", tmp_path))
     assert values["overdrive_n_mv"] == pytest.approx(overdrive_n, abs=0.2)
     assert values["overdrive_p_mv"] == pytest.approx(overdrive_p, abs=0.2)
+
+
+def test_mixer_dead_zone_of_gates_in_phase(tmp_path, post):
+    # gp in phase with gn, 0.6 V lower, every threshold 0.45 V. bb_p steps from 0.60 to 0.62 V half way through
+    # the second window, so the pMOS on bb_n (0.61 V) and then Mp1 set the pMOS edge, and Mn2 and then Mn1 set
+    # the nMOS edge, in cos of the LO.
+    write_wrdata(tmp_path / "mixer.txt", mixer_columns(vth=(0.45, 0.45, -0.45, 0.45),
+                                                       gp=lambda time: 0.3 + tone(0.35, LO, 0.0, time)))
+    values = figures_of(post("mixer.py", tmp_path))
+    first = (math.acos(-0.14 / 0.35) - math.acos(0.15 / 0.35)) / math.pi
+    second = (math.acos(-0.13 / 0.35) - math.acos(0.16 / 0.35)) / math.pi
+    assert values["dead_zone_pct"] == pytest.approx(50 * (first + second), abs=0.3)
+    assert values["overlap_pct"] == 0.0
+
+
+def test_mixer_gates_in_opposite_phase_overlap(mixer_case, post):
+    # the default gp falls as gn rises: the nMOS conducts from cos = 0.43 and the pMOS from about 0.5 on the
+    # same crest, so the pairs overlap for a third of the period and neither conducts below cos = 0.43
+    values = figures_of(post("mixer.py", mixer_case))
+    assert values["overlap_pct"] == pytest.approx(100 / 3, abs=1.5)
+    assert values["dead_zone_pct"] == pytest.approx(100 * (1 - math.acos(0.44) / math.pi), abs=1.5)
 
 
 def test_mixer_pmos_gate_swapped_onto_the_nmos_side_reads_low(tmp_path, post):

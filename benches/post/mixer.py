@@ -61,6 +61,7 @@ def measure():
     drv_p_low, drv_p_high = figures.swing(second, "drv_p", stimulus.lo_hz)
     overdrive_n = figures.least_peak_overdrive(second, "gn", NMOS_PAIR, stimulus.lo_hz, +1)
     overdrive_p = figures.least_peak_overdrive(second, "gp", PMOS_PAIR, stimulus.lo_hz, -1)
+    dead_zone, overlap = figures.conduction_fractions(second, "gn", "gp", NMOS_PAIR, PMOS_PAIR)
 
     figures.report({
         "gain_db": gain,
@@ -89,6 +90,8 @@ def measure():
         "drv_p_swing_pct": 100 * (drv_p_high - drv_p_low) / vdd,
         "overdrive_n_mv": overdrive_n * 1e3,
         "overdrive_p_mv": overdrive_p * 1e3,
+        "dead_zone_pct": 100 * dead_zone,
+        "overlap_pct": 100 * overlap,
         "iref_ua": both.mean("i_iref") * 1e6,
         "iref_v": both.mean("v_iref"),
         "lo_cm_out_dbc": figures.lo_cm_dbc(pin_lo_cm, pin_usb_diff),
