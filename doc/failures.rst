@@ -216,6 +216,19 @@ LO path block bench out of date
   that lo_x reach within 10 % of each rail failed at 85 C and 1.08 V, including slow_hot, so the bench ended
   with an error where the macro's gain is -7.6 to -8.8 dB. It now takes the core itself as its load.
 
+LO chain too slow at slow_hot
+  With the switch gate biases at their replicas, the mixer bench read -9.96 dB at slow_hot, with lo_x
+  from 0.20 to 0.88 V and the drivers at 58 and 68 % of the supply (extracted core, ``signoff sim
+  signoff/cutring.toml mixer --corner slow_hot --samples 0``). The chain lost its swing in stages 1 to 3.
+  Half as much offset again in every stage gave -9.84 dB and cost 0.8 mW at tt. Stages 4 and 5 1.5 times
+  larger gave -10.15 dB, and the coupling caps at eight times the gate, with the rppd widened to keep
+  0.35 ns, gave -15.1 dB. The whole chain 1.5 times larger gave -9.23 dB but 20.3 mW at tt. No offset at tt
+  saved 2.3 mW there but lost 0.57 dB at tt. Stages 1 and 2 are now twice and stage 3 1.5 times the last
+  cut, stages 4 and 5 1.15 times, every series nMOS on ena four or six times its stage's nMOS, and the
+  offset reference leaves under 1 uA at tt against 2 uA. The same bench reads -8.99 dB at slow_hot (drivers
+  at 76 and 88 %), -6.53 dB and 19.15 mW at tt, -6.63 dB at slow_cold, -5.94 dB at fast_cold and -7.09 dB at
+  fast_hot, where the power rose from 23.1 and 23.4 to 25.2 and 25.4 mW.
+
 Zero-width en pulse before reset in Icarus
   A reset held low from time 0 gives Icarus no falling edge, so the first clock edge ran the en flop with its
   internal reset unknown and en went high for zero time. The testbenches now assert rst_n with a falling edge
