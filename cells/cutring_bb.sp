@@ -1,7 +1,7 @@
 .subckt cutring_bb bbp bbn vcm ena enb vdd vss
 * SHUNTS
-xshunt_p bbp vcm vss rppd w=10u l=2.42u ; 70 ohm, 100 ohm differential with the commutation load
-xshunt_n bbn vcm vss rppd w=10u l=2.42u ; matched to xshunt_p
+xshunt_p bbp vcm vss rppd w=10u l=2.7u ; 77 ohm, 100 ohm differential with the commutation load and the core's feedforward
+xshunt_n bbn vcm vss rppd w=10u l=2.7u ; matched to xshunt_p
 
 * BANDWIDTH CAPACITANCE
 * Each side goes to vss, so the LO charge of one sign that the switches put on both nodes leaves here.
