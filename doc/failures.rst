@@ -216,6 +216,18 @@ LO path block bench out of date
   that lo_x reach within 10 % of each rail failed at 85 C and 1.08 V, including slow_hot, so the bench ended
   with an error where the macro's gain is -7.6 to -8.8 dB. It now takes the core itself as its load.
 
+Gate biases spent the slow_hot swing on a dead zone
+  The mixer bench read -11.98 dB at slow_hot on the folded view, and the core bench -12.27 dB (``signoff sim
+  signoff/cutring.toml mixer --corner slow_hot --samples 0``, extracted core). The replicas that make vbn and
+  vbp were twenty switches wide at near-threshold density, so vbn - vbp stood 0.23 V under Vthn + |Vthp| of the
+  switches, and for 19 % of each LO period neither pair conducted. Replicas of one switch (30 and 75 um) at
+  above-threshold density, with resistor ends of 450 and 500 ohm that let vbn and vbp reach the rails at ss,
+  gave -9.92 dB on the mixer and -10.28 dB on the core at slow_hot, -6.56 dB at tt and no loss at any corner.
+  Replicas of two switches with the same ends gave -10.16 dB. The pessimistic bound (``make bound``) read
+  -13.08 dB on the mixer and -13.36 dB on the core, against -16.95 and -17.21 dB before. This was the first of
+  the attempts at 2 dB of margin on the signed view and -12 dB on the bound. The 20 mismatch samples at tt
+  gave lo_ft_mismatch -20.2 dBc at worst (sample 20).
+
 LO chain too slow at slow_hot
   With the switch gate biases at their replicas, the mixer bench read -9.96 dB at slow_hot, with lo_x
   from 0.20 to 0.88 V and the drivers at 58 and 68 % of the supply (extracted core, ``signoff sim
@@ -227,7 +239,9 @@ LO chain too slow at slow_hot
   cut, stages 4 and 5 1.15 times, every series nMOS on ena four or six times its stage's nMOS, and the
   offset reference leaves under 1 uA at tt against 2 uA. The same bench reads -8.99 dB at slow_hot (drivers
   at 76 and 88 %), -6.53 dB and 19.15 mW at tt, -6.63 dB at slow_cold, -5.94 dB at fast_cold and -7.09 dB at
-  fast_hot, where the power rose from 23.1 and 23.4 to 25.2 and 25.4 mW.
+  fast_hot, where the power rose from 23.1 and 23.4 to 25.2 and 25.4 mW. The core bench then read -9.32 dB
+  at slow_hot and the bound -11.06 dB on the mixer and -11.36 dB on the core. This was the second attempt at
+  the margin.
 
 Zero-width en pulse before reset in Icarus
   A reset held low from time 0 gives Icarus no falling edge, so the first clock edge ran the en flop with its
