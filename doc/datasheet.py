@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
-CONFIGURATIONS = ("cutring", "cutring_core", "cutring_schematic")
+CONFIGURATIONS = ("cutring", "cutring_core", "cutring_schematic", "cutring_bound")
 SAMPLE = re.compile(r"([a-z]+(?:_[a-z]+)?)(?: sample (\d+)| (vdd=[0-9.]+))?")
 STRETCH = re.compile(r"stretch row (\w+), (met|missed)\b")
 FIGURE = re.compile(r"(?m)^\s*([a-z]\w*) = (-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
@@ -203,6 +203,46 @@ def worst(runs, name, bench, key, pick=max):
     return found[corner], corner, found
 
 
+# Figures that the mixer bench prints at every corner, with their table labels
+CORNER_FIGURES = [
+    ("power_mw", "active power (mW)"),
+    ("drv_n_swing_pct", "drv_n swing (% of vdd)"),
+    ("drv_p_swing_pct", "drv_p swing (% of vdd)"),
+    ("overdrive_n_mv", "least peak overdrive, nMOS switches (mV)"),
+    ("overdrive_p_mv", "least peak overdrive, pMOS switches (mV)"),
+    ("dead_zone_pct", "dead zone, neither pair on (% of the LO period)"),
+    ("overlap_pct", "overlap, both pairs on (% of the LO period)"),
+    ("rin_bb_ohm", "baseband input resistance at 150 MHz (ohm)"),
+    ("lo_cm_out_dbc", "LO common mode at rfp and rfn against the USB (dBc)"),
+    ("lo_balun_dbc", "LO after a balun of 0.5 dB and 5 deg against the USB (dBc)"),
+    ("spur_2lo_minus_bb_dbc", "2LO - BB (dBc)"),
+    ("spur_2lo_plus_bb_dbc", "2LO + BB (dBc)"),
+    ("spur_3lo_minus_bb_dbc", "3LO - BB (dBc)"),
+    ("spur_3lo_plus_bb_dbc", "3LO + BB (dBc)"),
+    ("bb_ft_dbc", "baseband tone at the output (dBc)"),
+]
+
+
+def corner_table(runs, name, bench, figures):
+    """One line a figure with its value at each corner, from what the bench printed there."""
+    printed_at = {corner: printed(runs, name, bench, corner) for corner in CORNERS
+                  if (runs / name / "spec" / bench / corner).is_dir()}
+    if not printed_at:
+        raise DatasheetError(f"no run of {bench} under {runs / name}")
+    lines = ["| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for key, label in figures:
+        cells = []
+        for corner in CORNERS:
+            if corner not in printed_at:
+                cells.append("")
+            elif key not in printed_at[corner]:
+                raise DatasheetError(f"{bench} printed no {key} at {corner}")
+            else:
+                cells.append(number(printed_at[corner][key]))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def wake_cycles():
     match = re.search(r"parameter int WAKE_CYCLES = (\d+)", (ROOT / "rtl" / "cutring_ctrl.sv").read_text())
     if not match:
@@ -280,6 +320,19 @@ def render(runs, results, commit):
               " devices the kit's pre_layout gate overlap, so its figures differ from the extracted core's above"
               " (doc/views.rst).", "",
               *HEADER, *result_rows(schematic_limits, schematic_items, schematic_table), ""]
+
+    _, bound_items, bound_table, bound_limits = results["cutring_bound"]
+    lines += ["### Pessimistic bound", "",
+              "The same extraction with pre_layout=1 on every MOS of the core, which restores the model's own"
+              " contact-to-gate allowance that the extraction leaves out, at slow_hot only"
+              " (signoff/cutring_bound.toml, doc/views.rst). Silicon is expected between the extracted view and"
+              " this bound.", "", *HEADER, *result_rows(bound_limits, bound_items, bound_table), ""]
+
+    lines += ["### Drive, common mode and spurs", "",
+              "Printed by the mixer bench at every corner with the core extracted (signoff/cutring.toml). The switch"
+              " figures are read against each switch's own threshold. The common mode and the spurs are taken"
+              " against the differential USB at the pins.", "",
+              *corner_table(runs, "cutring", "mixer", CORNER_FIGURES), ""]
 
     _, _, model_gain = worst(runs, "cutring", "model", "gain_model_db")
     _, _, transistor_gain = worst(runs, "cutring", "model", "gain_transistor_db")

@@ -86,3 +86,27 @@ def test_worst_picks_the_highest_or_lowest_in_either_order(tmp_path, order):
     assert datasheet.worst(tmp_path, "cutring", "mixer", "power_mw", pick=min)[:2] == (15.0, "slow_cold")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.worst(tmp_path, "cutring", "mixer", "gain_db")
+
+
+def write_post(runs, corner, text):
+    folder = runs / "cutring" / "spec" / "mixer" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_corner_table_keeps_each_corner_in_its_column(tmp_path):
+    write_post(tmp_path, "slow_hot", "power_mw = 16.3700\nlo_cm_out_dbc = -21.3000\n")
+    write_post(tmp_path, "tt", "power_mw = 19.1500\nlo_cm_out_dbc = -27.8000\n")
+    lines = datasheet.corner_table(tmp_path, "cutring", "mixer", [("power_mw", "power"), ("lo_cm_out_dbc", "cm")])
+    assert lines[0] == "| figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |"
+    assert lines[2] == "| power | 19.15 |  | 16.37 |  |  |"
+    assert lines[3] == "| cm | -27.80 |  | -21.30 |  |  |"
+
+
+def test_corner_table_refuses_a_missing_figure_or_run(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no run"):
+        datasheet.corner_table(tmp_path, "cutring", "mixer", [("power_mw", "power")])
+    write_post(tmp_path, "tt", "power_mw = 19.1500\n")
+    write_post(tmp_path, "fast_hot", "gain_db = -6.7\n")
+    with pytest.raises(datasheet.DatasheetError, match="no power_mw at fast_hot"):
+        datasheet.corner_table(tmp_path, "cutring", "mixer", [("power_mw", "power")])
