@@ -40,6 +40,7 @@ foreach run 1 2
   save @n.xdut.xcore.xmp2.nsg13_lv_pmos[vgs] @n.xdut.xcore.xmp2.nsg13_lv_pmos[vds]
   save @n.xdut.xcore.xdrvn_p.nsg13_lv_pmos[vgs] @n.xdut.xcore.xdrvn_p.nsg13_lv_pmos[vds]
   save @n.xdut.xcore.xdrvp_p.nsg13_lv_pmos[vgs] @n.xdut.xcore.xdrvp_p.nsg13_lv_pmos[vds]
+  save @n.xdut.xcore.xclamp.nsg13_lv_pmos[vgs] @n.xdut.xcore.xclamp.nsg13_lv_pmos[vds]
   save v(en)
 
   if $run = 1
@@ -57,7 +58,7 @@ foreach run 1 2
       set devices = ( xmn1 xmn2 xdrvn_n xdrvp_n )
     else
       set model = pmos
-      set devices = ( xmp1 xmp2 xdrvn_p xdrvp_p )
+      set devices = ( xmp1 xmp2 xdrvn_p xdrvp_p xclamp )
     end
     foreach device $devices
       let vgs = @n.xdut.xcore.{$device}.nsg13_lv_{$model}[vgs]
