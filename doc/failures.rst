@@ -315,6 +315,39 @@ Bench reference at twice its current
   The model's port run fed each of its two macros from a 100 uA copy of the bench reference in place of
   50 uA, so the buffer's output impedance was read at twice its tail current. The reference is 50 uA.
 
+LO common mode at the RF output
+-------------------------------
+
+The bench's load floats for common mode, so the LO common mode at rfp and rfn (lo_cm_out_dbc, against the
+differential USB at the pins) was not seen by lo_ft. It read +6.1 dB at tt and +8.5 dB at slow_hot on the
+signed view before the gain-margin work, and +2.9 to +5.7 dB after it. The project's own row holds it to
+-10 dBc at every corner. The attempts below were run on copies of the mixer bench's netlist with the
+extracted core (``signoff sim signoff/cutring.toml mixer --samples 0`` at each corner, the new devices added to
+the copy as kit devices), and the row stays pending after them.
+
+Attempt 1, neutralising capacitors at the output
+  Capacitors of about 20 fF from drv_n, drv_p or gn to rfp and rfn gave +1.7 dBc at tt and +8.8 dBc at
+  slow_hot, and cost 2.3 dB of gain at slow_hot (before the gate-bias change). The output common mode lags
+  gn by 140 deg at tt and 165 deg at slow_hot, and its size against gn differs by 35 % between them, because
+  the mixer node's own pole shapes it. A fixed network from an LO node cannot follow that.
+
+Attempt 2, neutralising capacitors at the mixer nodes
+  30 fF from lo_x, which is in opposite phase to the gates but one driver delay early, into mxp and mxn gave
+  +3.6 dBc at tt and +7.8 dBc at slow_hot, and the extra load on lo_x cost 1.9 dB at slow_hot.
+
+Attempt 3, feedforward from each mixer node to its own output
+  A 150 ohm rppd and a 2 pF cap_cmim from mxp to rfp and from mxn to rfn add the mixer node's common mode to
+  the output with the sign opposite to the pair's. On the copies with the gate biases and chain of this
+  work, and with Crf at 2.7 pF, it read -27.8, -21.3, -15.7, -24.4 and -17.5 dBc at tt, slow_hot,
+  slow_cold, fast_cold and fast_hot, and the gain moved by less than 0.3 dB. The drawn version read -25.1
+  and -19.8 dBc at tt and slow_hot. The pair is crossed, so the two feedforward paths close a positive
+  differential loop through it, which the switches damp only while they conduct. With the LO absent and
+  en high, the macro oscillated at about 150 MHz at slow_cold into the 100 ohm load, 92 mV at the output,
+  and at 0.5 to 0.75 GHz with the output open at slow_cold, tt and fast_cold. A 0.5 pF block kept the
+  loaded case stable, but the output open still oscillated at slow_cold even with 0.3 pF, and with 0.5 pF
+  the common mode read only -13.7 dBc at tt and -10.0 dBc at slow_hot. The feedforward was not taken. The
+  best figure stays that of the design without it.
+
 Views and supply
 ----------------
 
