@@ -5,9 +5,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 They worked concrete cases through it by hand and reported only faults that they could show. A second reading
 of the plan, also by hand, added four cases (S1 to S4). After the first circuit, a reading of the design as
 built added four more (A1 to A4), two of them confirmed with mixer runs at slow_hot. A reading of the signed-off
-design against what the silicon will have added three more (B1 to B3), each confirmed with kit runs on the drawn
-core. Every case below changed the plan, the circuit or the benches, and no limit of the specification was eased
-for any of them.
+design against what the silicon will have added B1 to B5, each confirmed with kit runs on the drawn core, and a
+reading of the honest view added C1 and C6. Their other cases (B6, B7 and C2 to C5) concern work that is not done
+yet and are not in this table. The gain-margin work changed the switch gate biases,
+the LO chain and the baseband shunts, and tried a common-mode feedforward in the core. That plan was given with
+the specification to one reviewer who had no part in it, who ran cases on copies of the macro's netlist and
+added three more (D1 to D3). Every case below changed the plan, the circuit or the benches, or is listed as
+open with its reason, and no limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +170,65 @@ for any of them.
        carries its own share as kit devices in its schematic.
      - package bench (1 nH and 0.1 ohm on vdd and on vss) at tt and slow_hot: package_gain_delta and
        package_lo_ft
+   * - B4
+     - The bench's load floats for common mode, so lo_ft saw only the differential LO. rfp and rfn carried 43
+       to 67 mV of LO in common mode, at or above the USB, which a balun of 0.5 dB and 5 deg of imbalance
+       turns into about -14 dBc of feedthrough.
+     - major
+     - The mixer bench prints the common mode against the differential USB at the pins (lo_cm_out_dbc) and the
+       LO after such a balun (lo_balun_dbc), and a row of the project's own holds lo_cm_out_dbc to -10 dBc at
+       every corner. Three attempts to cancel it are in Design failures (LO common mode at the RF output).
+       None reached -10 dBc without a fault of its own (D1), so the row is open in signoff/pending with its
+       best figure.
+     - lo_cm_out row of signoff/cutring.toml (pending); mixer bench prints lo_balun_dbc at every corner
+   * - B5
+     - Harmonic spurs were not in the datasheet. 3LO - BB belongs to any square-wave mixer, and 2LO - BB comes
+       from duty error and on-resistance imbalance.
+     - minor
+     - The mixer bench prints 2LO - BB, 2LO + BB, 3LO - BB and 3LO + BB against the USB, and the datasheet
+       gives them at every corner.
+     - mixer bench at every corner; datasheet table of drive, common mode and spurs
+   * - C1
+     - On the honest view the gain at slow_hot hung on the LO chain's speed, with no margin: -11.98 dB on the
+       mixer bench and -12.27 dB on the core bench, and -16.95 and -17.21 dB with pre_layout=1. lo_x swung
+       0.20 to 0.88 V there.
+     - blocking
+     - The chain's first three stages are larger and the offset reference leaves less offset at tt, so the
+       chain holds its swing at slow_hot within the power at tt (Design failures, LO chain too slow at
+       slow_hot). Rows of the project's own hold -10 dB on the signed view (mixer, core and package benches)
+       and -12 dB on the bound at slow_hot.
+     - gain_margin rows of signoff/cutring.toml and signoff/cutring_core.toml, package_gain_margin;
+       bound_gain and bound_core_gain of signoff/cutring_bound.toml
+   * - C6
+     - The switches' gate biases spent the slow_hot swing on a dead zone. For 19 % of each LO period neither
+       pair conducted, with 0.19 and 0.21 V of peak overdrive.
+     - blocking
+     - The replicas that make vbn and vbp are one switch wide and run above threshold density, with low
+       resistor ends, so vbn - vbp reaches the switches' thresholds and runs into the rails at ss (Design
+       failures, Gate biases spent the slow_hot swing on a dead zone).
+     - mixer bench prints dead_zone_pct, overlap_pct and each pair's peak overdrive at every corner;
+       gain_margin rows; stress block bench at fast_cold and fast_hot
+   * - D1
+     - The common-mode feedforward tried for B4 (an rppd and a cap_cmim from each mixer node to its own
+       output) closes a positive differential loop through the crossed pair, damped only while the switches
+       conduct. With en high and the LO absent the macro oscillated at slow_cold: 0.51 V peak to peak at
+       about 150 MHz into the 100 ohm load, and 1.23 V at 0.5 GHz with the output open.
+     - blocking
+     - The feedforward was not taken (Design failures, LO common mode at the RF output, attempt 3).
+     - none needed in the design as built; the attempt and its runs are recorded
+   * - D2
+     - The gp clamp's own oxide was over its limit. Its gate was on vdd while gp swings down to -0.49 V at
+       fast_cold, so 1.80 V stood across it in steady state (1.75 V at fast_hot). The stress bench did not
+       read the clamp. The lower vbp of C6 deepened it from about 1.67 V.
+     - major
+     - The clamp's gate is held 0.24 V under vdd by a tail-mirror sink and an rppd once awake, with a MIM that
+       keeps it still at wake, and the clamp is 20 um wide so the switches' own stress at wake stays under
+       the limit. The stress bench reads the clamp.
+     - stress block bench at fast_cold and fast_hot (not part of CI)
+   * - D3
+     - The n/p overlap exceeds the plan's 3 ps at the fast corners, about 4 to 5 ps an edge, because the
+       biases of C6 widen vbn - vbp there. The port read 88 ohm at fast_cold with the feedforward.
+     - minor
+     - Kept. The overlap buys gain at every corner, and with the 77 ohm shunts the port reads 93 to 109 ohm
+       over the corners. The plan's 3 ps is given up for the measured port.
+     - mixer bench prints overlap_pct and rin_bb_ohm at every corner
