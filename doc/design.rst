@@ -54,15 +54,22 @@ inverter. Each gate is coupled from the stage input through its own cap_cmim and
 through its own rppd, so the stage slices at its input's mean and the duty stays at 49 to 50 % with no duty
 loop. A small offset current through each rppd lifts the nMOS gate and lowers the pMOS gate, so both devices
 conduct at the crossing. The offset comes from a reference that subtracts the current of a diode stack across
-the supply, which makes it about 0.26 V at slow_cold, 0.14 V at tt and zero at ff.
+the supply, which makes the reference's current largest at ss (about 10 uA at slow_hot and 12 uA at
+slow_cold), under 1 uA at tt and zero at ff.
 
 Each chain stage's feedback resistor gives about 0.35 ns with its nMOS coupling cap, and stage 1's gives
 0.25 ns. Each stage is a feedback amplifier, and its phase margin rose as that time constant fell, from 43 deg
 at 0.7 ns to 64 deg or more at 0.35 ns (lo_in_loop bench). Stage 1 still fell to 56 deg with slow MOS at -20 C
 and 1.32 V, a crossing that no locked corner covers, because the offset reference's current grew with the
 supply. Its shorter feedback, with the reference now subtracting the whole diode-stack current, keeps every
-stage above 64 deg at the nine crossings of doc/crossed_corners.rst. The last two stages are 1.5 and 1.4 times the first cut, so that lo_x can
-drive the larger drivers.
+stage above 64 deg at the nine crossings of doc/crossed_corners.rst.
+
+The chain is sized for its edge rate at slow_hot, where the gain is shortest, rather than for its current at
+tt. Stages 1 and 2 are twice and stage 3 1.5 times an earlier cut, stages 4 and 5 1.15 times, and each series
+nMOS on ena is four to six times its stage's nMOS. The offset reference leaves under 1 uA of offset current at
+tt against about 2 uA before, which pays for the larger stages there. The drivers then swing 76 and 88 % of the
+supply at slow_hot against 58 and 68 %, for 19.15 mW at tt against 18.05 mW (Design failures, LO chain too slow
+at slow_hot). The power at the fast corners rose to about 25.2 mW, where the specification does not hold it.
 
 The input stage is such a stage with the 50 ohm termination and a pMOS header. Each of the five chain stages
 has an nMOS on ena in series with its pull-down and a small pull-up on ena, so each stage is a NAND2 with ena
@@ -73,11 +80,12 @@ Bias and baseband
 -----------------
 
 The tail is mirrored from iref through a low-voltage cascode whose cascode is one pair finger under vbuf, so the
-140:1 ratio holds at the tail's own drain voltage. vbn and vbp come from twenty-switch replicas stacked on vcm
-that carry one current, so only their threshold difference reaches vcm. vbuf is 0.90 to 0.96 V over the corners (bias block bench, schematic) rather than the
+140:1 ratio holds at the tail's own drain voltage. vbn and vbp come from replicas of one switch each (30 um
+nMOS, 75 um pMOS) stacked on vcm that carry one current, so only their threshold difference reaches vcm
+(Switch gate biases, below). vbuf is 0.90 to 0.96 V over the corners (bias block bench, schematic) rather than the
 plan's 0.7 V, because the 96 um pair needs 0.68 V of gate-source voltage at 3.5 mA with its source at 0.25 V.
 
-The baseband network has 70 ohm rppd shunts to vcm and a 5 pF cap_cmim from each node to vss. The vcm divider
+The baseband network has 77 ohm rppd shunts to vcm and a 5 pF cap_cmim from each node to vss. The vcm divider
 (2 x 1.4 kohm) is switched off in sleep, and a 370 kohm keep-alive divider then holds vcm near mid-supply so
 that an AC-coupled baseband driver stays charged.
 
