@@ -82,6 +82,10 @@ slow_hot moved by 0.02 dB, at a third of the CPU time.
      - The extracted core with the bias, baseband and LO path schematics around it as its stimulus, the LO
        through the LO path from 50 ohm, steady state as in the mixer bench.
      - gain_db, lo_ft_dbc, lsb_dbc
+   * - mixer and core (signoff/cutring_bound.toml)
+     - The mixer and core benches at slow_hot on the folded extraction with pre_layout=1 on every MOS of the
+       core (make bound-netlist), the pessimistic bound of doc/views.rst.
+     - as the mixer and core benches, held by bound_gain and bound_core_gain
 
 Switch drive figures
 --------------------
@@ -91,6 +95,11 @@ The mixer bench reads the drive at the switches on inner nets of the core (``xdu
 one nMOS and one pMOS of the switches' size in the bench, with source and drain at a copy of vcm and the gate at a copy of vbn
 or vbp. The extraction renumbers the core's own devices, so they cannot be read by name. The figures are
 defined in the note Tones and figures.
+
+dead_zone_pct is the share of the second window in which no switch has a positive overdrive against its own
+threshold, and overlap_pct the share in which an nMOS and a pMOS switch both have one. A pair counts as
+conducting while either of its switches does, each switch's overdrive taken against the baseband node that
+it joins (benches/post/figures.py, conduction_fractions).
 
 The mixer bench also prints the current into the iref pin and the pin's voltage. The pin voltage is the
 compliance that the chip's reference generator must give the macro. At slow_cold the generator must source
@@ -106,7 +115,8 @@ lo_cm_out_dbc is the 5.8 GHz phasor of (rfp + rfn) / 2 (column ``dcm``) against 
 (v_p - g exp(j phi) v_n on the pins' phasors, constants ``BALUN_GAIN_DB`` and ``BALUN_PHASE_DEG`` in
 benches/post/figures.py), printed as the worst (highest) of the four sign combinations. The four spur figures are
 the tones on ``out`` at 2 or 3 times 5.8 GHz, less or plus 150 MHz, against the USB on ``out``; all are read in the
-second window and have no sign-off row.
+second window. lo_cm_out_dbc is held to -10 dBc at every corner by the row lo_cm_out, which is pending; the
+others have no row.
 
 Loop bench
 ----------
