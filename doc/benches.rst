@@ -205,7 +205,7 @@ Gate stress
 The block bench stress (benches/blocks/stress.sp in benches/blocks.toml) runs the whole macro on the
 fixture with the LO at +3 dBm, once from sleep with en rising at 20 ns and run to 150 ns, and once in steady
 state with en high from the operating point, read from 10 to 50 ns. For every switch (xmn1, xmn2, xmp1,
-xmp2) and driver device (xdrvn_n, xdrvn_p, xdrvp_n, xdrvp_p) of cutring_core it prints the largest
+xmp2), driver device (xdrvn_n, xdrvn_p, xdrvp_n, xdrvp_p) and the gp clamp (xclamp) of cutring_core it prints the largest
 magnitude of the gate-source and of the gate-drain voltage in each run, taken from the kit model's own
 terminal voltages. The model names as source whichever terminal acts as one at that instant, which for a
 switch changes with the signal, so the larger of the two figures is the one to read. It also prints the largest of them all (stress_max_v), how many exceed the limit
@@ -221,10 +221,16 @@ fast_cold and 1.73 and 1.76 V at fast_hot, between gate and drain. In steady sta
 en rises. gp then stood at 2.44 V while the baseband nodes were at 0.66 V. This is the first rising edge of
 drv_p coupled through Ccp (k of 0.8) onto a gate line that sleep parked at the supply.
 
-The core now clamps gp with a 10 um pMOS to vdd. The figures below, in volts, are from the same command on
-the schematic with the clamp, each corner run on its own. Every device is within the limit. The pMOS
-switches' gate-drain voltage at wake is the closest, 3 mV under it at fast_cold. A clamp of 2 um left
-1.68 V there and one of 5 um 1.66 V.
+The core then clamped gp with a 10 um pMOS to vdd, which held the switches 3 mV under the limit at fast_cold
+(a clamp of 2 um left 1.68 V there and one of 5 um 1.66 V). The bench did not read the clamp itself. With the
+gate biases and the chain of the gain-margin work, the same command read 1.652 V on xmp2 at wake and 1.80 V
+across the clamp in steady state at fast_cold, because gp now swings down to -0.49 V while the clamp's gate
+sat on vdd. The clamp is now 20 um wide and its gate sits 0.24 V under vdd once awake (Core, in doc/design.rst),
+and the bench reads it as well.
+
+The figures below, in volts, are from ``signoff sim benches/blocks.toml stress --corner fast_cold,fast_hot`` on
+the schematic with that clamp. Every device is within the limit, the closest being xmp2's gate-drain voltage at
+wake, 32 mV under it at fast_cold.
 
 .. list-table::
    :header-rows: 1
@@ -235,25 +241,30 @@ switches' gate-drain voltage at wake is the closest, 3 mV under it at fast_cold.
      - fast_hot wake
      - fast_hot steady
    * - xmn1, xmn2
-     - 1.02 / 1.02
-     - 1.02 / 1.02
-     - 0.95 / 1.05
-     - 0.95 / 0.94
+     - 1.15 / 1.14
+     - 1.15 / 1.14
+     - 1.10 / 1.10
+     - 1.10 / 1.10
    * - xmp1
-     - 1.21 / 1.62
-     - 1.04 / 1.04
-     - 1.22 / 1.52
-     - 0.96 / 0.95
+     - 1.28 / 1.58
+     - 1.16 / 1.16
+     - 1.23 / 1.49
+     - 1.09 / 1.09
    * - xmp2
-     - 1.13 / 1.65
-     - 1.04 / 1.04
-     - 1.10 / 1.55
-     - 0.96 / 0.95
+     - 1.22 / 1.62
+     - 1.16 / 1.16
+     - 1.20 / 1.53
+     - 1.09 / 1.09
+   * - xclamp
+     - 1.02 / 1.50
+     - 0.30 / 1.50
+     - 0.96 / 1.43
+     - 0.29 / 1.43
    * - drivers, largest
      - 1.33 / 1.33
-     - 1.28 / 1.26
+     - 1.30 / 1.29
      - 1.33 / 1.33
-     - 1.25 / 1.22
+     - 1.28 / 1.26
 
 Supply network
 --------------
