@@ -29,8 +29,12 @@ xmp2 mxp gp bbn vdd sg13_lv_pmos w=81u l=0.13u ng=27 ; matched to Mp1
 * GATE CLAMP
 * In sleep gp is parked at vdd while drv_p rests low, so Ccp holds a full supply. The first rising edge of
 * drv_p at wake would lift gp to about 2.4 V at fast_cold. The clamp holds gp near vdd + |Vthp| instead.
-* It is off in operation, where gp stays below vdd.
-xclamp vdd vdd gp vdd sg13_lv_pmos w=10u l=0.13u ng=4 ; 5 um left 1.66 V across the switch oxide at fast_cold
+* Its gate sits 0.24 V under vdd once the tail mirror runs, because gp swings down to -0.5 V at fast_cold
+* and a gate on vdd then saw 1.8 V across the clamp's oxide. In sleep the sink is off and the gate rests on vdd.
+xclamp vdd clamp_g gp vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; 10 um left 1.66 V across the switch oxide at fast_cold, 20 um 1.62 V
+xclamp_r vdd clamp_g vss rppd w=0.5u l=4.4u ; 2.4 kohm, 0.24 V at the sink's 100 uA
+xclamp_sink clamp_g vtail vss vss sg13_lv_nmos w=4u l=0.26u ng=1 ; one tail finger, 100 uA from the iref mirror
+xclamp_c clamp_g vdd cap_cmim w=18u l=18u ; 0.49 pF holds the gate still while gp jumps at wake
 
 * RF COUPLING
 * Crf is about eight times the pair's input capacitance. Bottom plates face the mixer nodes.
