@@ -11,14 +11,15 @@ MOS = {
     "drvp_n": (4.0, 8, 0.13),
     "mn": (3.0, 11, 0.13),
     "mp": (3.0, 27, 0.13),
-    "clamp": (2.5, 4, 0.13),
+    "clamp": (2.5, 8, 0.13),
+    "clamp_sink": (4.0, 1, 0.26),
     "pair": (4.0, 24, 0.13),  # each side
     "tail": (4.0, 70, 0.26),
     "decap": (5.0, 48, 1.0),  # each row
 }
 DECAP_ROWS = 5
-CAP = {"ccn": 22.0, "ccp": 33.5, "crf": 30.0}
-RES = {"rbn": (0.5, 1.6), "rbp": (0.5, 1.4), "rg": (0.5, 4.0), "rl": (10.0, 4.6)}
+CAP = {"ccn": 22.0, "ccp": 33.5, "crf": 30.0, "clamp_c": 18.0}
+RES = {"rbn": (0.5, 1.6), "rbp": (0.5, 1.4), "rg": (0.5, 4.0), "rl": (10.0, 4.6), "clamp_r": (0.5, 4.4)}
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -269,7 +270,7 @@ for t in SIDES:
 
 # SWITCH QUAD
 # nMOS row above the pMOS row, each row a mirror pair about the RF axis.
-gap = 2.0
+gap = 3.0
 mp_width = MOS["mp"][1] * 0.51 + 0.3
 mn_width = MOS["mn"][1] * 0.51 + 0.3
 box("nwell", -mp_width - gap - 0.8, 53.8, mp_width + gap + 0.8, 59.0)
@@ -302,14 +303,24 @@ for t in SIDES:
     # grounded shields beside the LO feed
     box("m3", 1.0, 55.0, 1.4, 64.25, t)
     stack(1.2, 64.25, "m1", "m3", t)
-# gp clamp on the axis, sources on gp up to the pMOS gate strap, gates and drains down to the vdd tap
-clamp = Mos("p", "clamp", -(4 * 0.51 + 0.3) / 2, 55.5, down=True)
-clamp.gates([0, 1, 2, 3])
-box("m1", clamp.stripe(0) - 0.08, 54.45, clamp.stripe(4) + 0.08, clamp.edge(0.2))
-clamp.extend([0, 2, 4], 54.45)
-for n in (1, 3):
+# gp clamp on the axis, sources on gp up to the pMOS gate strap, drains down to the vdd tap on Metal2
+clamp_count = MOS["clamp"][1]
+clamp = Mos("p", "clamp", -(clamp_count * 0.51 + 0.3) / 2, 55.5, down=True)
+clamp.gates(list(range(clamp_count)))
+for n in clamp.evens():
     box("m1", clamp.stripe(n) - 0.08, 56.0, clamp.stripe(n) + 0.08, 58.76)
-box("m1", clamp.stripe(1) - 0.08, 58.33, clamp.stripe(3) + 0.08, 58.76)
+box("m1", clamp.stripe(0) - 0.08, 58.33, clamp.stripe(clamp_count) + 0.08, 58.76)
+for n in clamp.odds():
+    x = clamp.stripe(n)
+    box("m1", x - 0.13, 55.5, x + 0.13, 57.0)
+    box("m2", x - 0.13, 54.3, x + 0.13, 57.0)
+    for y in (54.45, 55.8, 56.21, 56.62):
+        box("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+# clamp_g leaves the gate strap on the axis, between the drain legs
+box("v1", -0.095, 55.075, 0.095, 55.265)
+box("m2", -0.15, 54.9, 0.15, 55.45)
+box("v2", -0.095, 55.075, 0.095, 55.265)
+stack(0.0, 55.17, "m3", "m4")
 # baseband stubs: left, top row to bbp and bottom row to bbn; right, the reverse
 box("m3", bb - 0.3, 52.4, bb + 0.3, 56.3)
 box("m3", bb - 0.3, 60.2, bb + 0.3, 66.2)
@@ -321,6 +332,36 @@ for x, y in ((bb, 55.9), (bb, 60.6), (-bb, 60.6), (-bb + 1.5, 55.9)):
     box("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 stack(0.0, 63.33, "m1", "m3")
 stack(0.0, 58.63, "m1", "m4")
+
+# CLAMP GATE
+# clamp_g runs down the axis on Metal4, past its resistor between the Crf, to Cclamp over the pair and tail.
+# The sink, a tail finger, sits under the bottom tap and takes vtail from the tail's gate line.
+clamp_r_bottom = 46.0
+resistor("clamp_r", -0.25, clamp_r_bottom)
+box("m1", -0.23, clamp_r_bottom + RES["clamp_r"][1] + 0.13, 0.23, 54.45)
+stack(0.0, clamp_r_bottom - 0.28, "m1", "m4", pad=0.46)
+clamp_c = CAP["clamp_c"]
+clamp_c_bottom = -2.0
+clamp_c_top = clamp_c_bottom + clamp_c
+cap("clamp_c", -clamp_c / 2, clamp_c_bottom)
+stack(0.0, clamp_c_top + 1.3, "m4", "tm1")
+box("tm1", -0.82, clamp_c_top - 0.5, 0.82, clamp_c_top + 1.3)
+box("m4", -0.25, clamp_c_top + 1.3, 0.25, 55.17)
+# bottom plate to the loads' vdd pins
+box("m5", -31.2, 5.0, 31.2, 7.0)
+for t in SIDES:
+    strap(-31.2, 5.0, -29.2, 7.0, "m4", "m5", t)
+sink = Mos("n", "clamp_sink", -0.47, -4.4, down=True)
+sink.gates([0], reach=(-1.0, 0.0))
+source = sink.stripe(0)
+box("m1", source - 0.13, sink.y0 + 0.5, source + 0.13, 0.45)
+for x, y in ((-0.85, sink.edge(0.33)), (-0.85, tail.edge(0.33))):
+    box("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+box("m2", -1.0, sink.edge(0.33) - 0.22, -0.7, tail.edge(0.33) + 0.2)
+drain = sink.stripe(1)
+box("m1", drain - 0.08, -3.55, 1.0, -3.25)
+stack(1.3, -3.4, "m1", "tm1")
+box("tm1", 0.48, -3.4, 2.12, clamp_c_bottom + 0.5)
 
 # LO COUPLING
 ccp = CAP["ccp"]
