@@ -16,9 +16,12 @@ are 33 um (nMOS) and 81 um (pMOS), in 3 um fingers. The drivers' pMOS is twice t
 because the falling edge was the slow one at slow_hot. The buffer is a 96 um pair on a 7 mA tail with 125 ohm
 rppd loads, coupled from the mixer nodes through 1.35 pF.
 
-A small pMOS from gp to vdd, gate on vdd, clamps the pMOS gate line at wake. In sleep gp is parked at vdd
-while drv_p rests low, so Ccp holds a whole supply, and the first rising edge of drv_p would lift gp to about
-2.4 V at fast_cold. The clamp holds it near vdd plus a threshold and is off in operation.
+A 20 um pMOS from gp to vdd clamps the pMOS gate line at wake. In sleep gp is parked at vdd while drv_p rests
+low, so Ccp holds a whole supply, and the first rising edge of drv_p would lift gp to about 2.4 V at fast_cold.
+The clamp holds it near vdd plus a threshold and is off in operation. Its gate, clamp_g, sits 0.24 V under vdd
+once the tail mirror runs: a 2.4 kohm rppd from vdd, a sink of one tail finger on vtail, and 0.49 pF to vdd
+that holds it still while gp jumps. This is for the clamp's own oxide, because gp falls to about -0.5 V at
+fast_cold and a gate on vdd then saw 1.8 V. In sleep the sink is off and the gate rests on vdd.
 
 Drawn core
 ----------
@@ -27,9 +30,12 @@ layout/core.py draws cutring_core with klayout.db and the kit's PCells (``make l
 picture in doc/core_layout.png by ``make layout-png``). The RF axis runs down the middle. From the top, the
 drivers sit above Ccn, Rbn and Rbp, then Ccp, then the switch quad, the two Crf, the interdigitated pair with
 its dummies, and the tail on the axis, with the loads at the outer edges. gn and gp come down the axis between
-grounded Metal3 shields, and the gp clamp sits on the axis with its two gp stripes either side of it. The nMOS switches form
+grounded Metal3 shields, and the gp clamp sits on the axis between the two pMOS switches. The nMOS switches form
 one row and the pMOS switches the row below, each row a mirror pair about the axis, and the baseband buses
-cross above and below the quad.
+cross above and below the quad. clamp_g leaves the clamp's gate strap down the axis on Metal4, past its rppd
+between the two Crf, to its cap_cmim, which lies on the axis over the pair and the tail with its bottom plate
+on the loads' vdd pins. The sink sits on the axis under the tail's bottom tap and takes vtail from the tail's
+gate line, so every LO net stays mirror-symmetric.
 
 Above the drivers, five rows of pMOS capacitors decouple vddlo to vss (Supply decoupling, below). Each large
 supply branch has a Metal4 pin strap right over it, joined to its sources or resistor heads by full via

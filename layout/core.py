@@ -316,7 +316,7 @@ for n in clamp.odds():
     box("m2", x - 0.13, 54.3, x + 0.13, 57.0)
     for y in (54.45, 55.8, 56.21, 56.62):
         box("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-# clamp_g leaves the gate strap on the axis, between the drain legs
+# clamp_g up from the gate strap between the drain legs
 box("v1", -0.095, 55.075, 0.095, 55.265)
 box("m2", -0.15, 54.9, 0.15, 55.45)
 box("v2", -0.095, 55.075, 0.095, 55.265)
@@ -334,10 +334,11 @@ stack(0.0, 63.33, "m1", "m3")
 stack(0.0, 58.63, "m1", "m4")
 
 # CLAMP GATE
-# clamp_g runs down the axis on Metal4, past its resistor between the Crf, to Cclamp over the pair and tail.
-# The sink, a tail finger, sits under the bottom tap and takes vtail from the tail's gate line.
+# clamp_g runs down the axis on Metal4 to its cap, which lies over the pair and the tail. The sink is one tail
+# finger under the bottom tap, where vtail is at hand.
 clamp_r_bottom = 46.0
 resistor("clamp_r", -0.25, clamp_r_bottom)
+# vdd head up to the quad's tap
 box("m1", -0.23, clamp_r_bottom + RES["clamp_r"][1] + 0.13, 0.23, 54.45)
 stack(0.0, clamp_r_bottom - 0.28, "m1", "m4", pad=0.46)
 clamp_c = CAP["clamp_c"]
@@ -355,9 +356,11 @@ sink = Mos("n", "clamp_sink", -0.47, -4.4, down=True)
 sink.gates([0], reach=(-1.0, 0.0))
 source = sink.stripe(0)
 box("m1", source - 0.13, sink.y0 + 0.5, source + 0.13, 0.45)
-for x, y in ((-0.85, sink.edge(0.33)), (-0.85, tail.edge(0.33))):
-    box("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+# gate to the tail's gate line
+for y in (sink.edge(0.33), tail.edge(0.33)):
+    box("v1", -0.945, y - 0.095, -0.755, y + 0.095)
 box("m2", -1.0, sink.edge(0.33) - 0.22, -0.7, tail.edge(0.33) + 0.2)
+# drain to the cap's top plate
 drain = sink.stripe(1)
 box("m1", drain - 0.08, -3.55, 1.0, -3.25)
 stack(1.3, -3.4, "m1", "tm1")
