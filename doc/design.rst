@@ -82,6 +82,94 @@ has an nMOS on ena in series with its pull-down and a small pull-up on ena, so e
 and the whole chain holds still in sleep. This departs from the plan's single NAND followed by plain
 inverters, for the reason above.
 
+Switch gate biases
+------------------
+
+The two pairs take the same LO phase, so the nMOS pair conducts while gn stands above vcm + Vthn and the pMOS
+pair while gp stands below vcm - |Vthp|. Between the two neither pair conducts, and that dead zone wastes the
+gate swing. Its width is Vthn + |Vthp| - (vbn - vbp) against the coupled swing, so vbn - vbp should reach the
+two thresholds, with the body effect of a channel at vcm. The replicas that make vbn and vbp are therefore one
+switch wide each and run well above threshold density, and their resistor ends (450 and 500 ohm) are low.
+At ss the two thresholds fill the supply, so vbn and vbp then run into the rails, which is the most that the
+swing allows within them. At tt and ff the replicas put vbn - vbp a little past the thresholds, so the pairs
+overlap for a few percent of the period, which the port carries (93 to 109 ohm over the corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - vcm, vbn, vbp (V)
+     - 0.60, 1.13, 0.07
+     - 0.54, 1.07, 0.01
+     - 0.54, 1.05, 0.03
+     - 0.66, 1.21, 0.13
+     - 0.66, 1.17, 0.17
+   * - Active power (mW)
+     - 19.35
+     - 16.84
+     - 16.53
+     - 25.43
+     - 25.61
+   * - drv_n swing (% of vdd)
+     - 95
+     - 89
+     - 76
+     - 100
+     - 99
+   * - drv_p swing (% of vdd)
+     - 100
+     - 99
+     - 87
+     - 103
+     - 102
+   * - Least peak overdrive, nMOS (mV)
+     - 466
+     - 326
+     - 293
+     - 591
+     - 585
+   * - Least peak overdrive, pMOS (mV)
+     - 493
+     - 351
+     - 330
+     - 599
+     - 596
+   * - Dead zone (% of the LO period)
+     - 0.0
+     - 1.1
+     - 0.4
+     - 0.0
+     - 0.0
+   * - Overlap (% of the LO period)
+     - 5.9
+     - 0.6
+     - 2.6
+     - 6.0
+     - 6.6
+   * - Baseband port (ohm)
+     - 101.3
+     - 108.7
+     - 98.4
+     - 93.0
+     - 94.0
+   * - USB gain (dB)
+     - -6.26
+     - -6.38
+     - -8.72
+     - -5.66
+     - -6.81
+
+The bias levels come from the bias block bench (``signoff sim benches/blocks.toml bias``, schematic) and the
+rest from the mixer bench on the extracted core (``signoff sim signoff/cutring.toml mixer --samples 0`` at each
+corner, commit 5425112). The dead zone at slow_hot was 19 % of the period with the earlier replicas, which were
+twenty switches wide at near-threshold density. The power is the whole macro's. The specification holds it at
+tt only, and it reaches 25.6 mW at fast_hot.
+
 Bias and baseband
 -----------------
 
@@ -327,10 +415,11 @@ Budget against measurement
 --------------------------
 
 The mixer bench splits the USB gain into four measured steps (see the note Tones and figures). The figures
-below are from the sign-off run that .ci/run made on a clean clone of commit 0704735, on the extracted core
-(folded view), at tt and slow_hot, with those of the merged view (sign-off run of commit ec9433c) beside them.
-The switch step holds the square commutation, whose ideal is 2/pi (-3.92 dB), together with the edges, the
-n/p overlap and the mixer-node pole, which this bench does not separate.
+below are from the mixer bench on the extracted core (folded view) at tt and slow_hot (``signoff sim
+signoff/cutring.toml mixer --samples 0``, commit 5425112), with those of the sign-off run of commit 0704735,
+before the gate biases and the chain of this work, beside them. The switch step holds the square commutation,
+whose ideal is 2/pi (-3.92 dB), together with the edges, the dead zone or overlap and the mixer-node pole,
+which this bench does not separate.
 
 .. list-table::
    :header-rows: 1
@@ -339,49 +428,56 @@ n/p overlap and the mixer-node pole, which this bench does not separate.
      - Plan at tt
      - tt
      - slow_hot
-     - tt, merged view
-     - slow_hot, merged view
+     - tt, 0704735
+     - slow_hot, 0704735
    * - baseband port (step_port_db)
      - -0.2 dB
+     - +0.28 dB
+     - +0.09 dB
      - +0.00 dB
      - +0.06 dB
-     - +0.22 dB
-     - +0.01 dB
    * - switches, against -3.92 dB ideal (step_switches_db)
      - -5.3 dB
+     - -5.11 dB
+     - -6.37 dB
      - -5.59 dB
      - -9.65 dB
-     - -4.99 dB
-     - -6.52 dB
    * - RF coupling (step_coupling_db)
      - -1.0 dB
      - -1.13 dB
      - -1.19 dB
-     - -0.82 dB
-     - -0.86 dB
+     - -1.13 dB
+     - -1.19 dB
    * - buffer and output coupling (step_buffer_db)
      - +2.9 dB
+     - -0.29 dB
+     - -1.26 dB
      - -0.32 dB
      - -1.20 dB
-     - -0.30 dB
-     - -1.26 dB
    * - USB gain (gain_db)
      - -3.6 dB
+     - -6.26 dB
+     - -8.72 dB
      - -7.04 dB
      - -11.98 dB
-     - -5.89 dB
-     - -8.64 dB
+   * - drivers' swing, drv_n / drv_p (% of vdd)
+     -
+     - 95 / 100
+     - 76 / 87
+     - 93 / 99
+     - 60 / 70
 
 The plan's switch line adds its commutation, edges and mixer-node pole (-3.9, -0.5 and -0.9 dB), and its
 baseband lines (-0.1 and -0.1 dB) are given together as the port. The buffer falls short of the plan. It
 assumed Av = 1.4 from 2 x 3.5 mA, but the 96 um pair gives gm of 30 mS at 3.5 mA (a DC sweep of one device at
 tt), so Av is about 1.0 into 125 ohm in parallel with 50 ohm. Wider pairs (120 and 144 um) lost at the
-mixer-node pole what they gained in gm (Design failures, Margin for extraction). On the folded view the
-switch step is where the gain went. Every finger now carries its gate fringe, so the drivers swing only 60
-and 70 % of the supply at slow_hot (74 and 84 % on the merged view) and the nMOS overdrive falls to 0.15 V, and
-the switch step loses 3.1 dB more than on the merged view there. The RF coupling loses 0.3 dB more, from the
-pair's larger gate capacitance.
+mixer-node pole what they gained in gm (Design failures, Margin for extraction).
 
-The port step stays within 0.1 dB of zero on the folded view, because the input resistance is within a few
-ohms of 100 ohm (95.7 ohm at tt and 97.8 ohm at slow_hot), so the port takes about the voltage that a matched
-one would.
+At slow_hot the switch step won back 3.3 dB. The gate biases closed the dead zone (2.1 dB of the mixer's
+gain there, Design failures, Gate biases spent the slow_hot swing on a dead zone) and the chain's larger swing
+gave about 1 dB more. The 77 ohm shunts put the port a little over a matched one's level, 0.28 dB at tt,
+because the input resistance is now 101 ohm there. The RF coupling and the buffer are where they were.
+
+The pessimistic bound (signoff/cutring_bound.toml, doc/views.rst) reads -10.83 dB on the mixer bench and
+-11.12 dB on the core bench at slow_hot, against -12 dB. With 1 nH and 0.1 ohm on each supply pin the
+package bench reads -8.74 dB at slow_hot, 0.06 dB under the ideal supply.

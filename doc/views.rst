@@ -48,10 +48,9 @@ Pessimistic bound
 
 Magic's SG13G2 rules extract no contact-to-gate coupling, while the extracted devices carry pre_layout=0, which
 turns off the model's own allowance for it. The same folded extraction with pre_layout=1 on every MOS is
-therefore the pessimistic bound. ``make bound`` writes it and runs the mixer and core benches at slow_hot
-(benches/bound.toml). The runs below were made on the core with its supply straps and decoupling, before the
-LO chain's own decoupling was added. In the sign-off run of commit 0704735, with that decoupling, the mixer
-at slow_hot read the same -11.976 dB and the core bench -12.266 dB against -12.193 dB here.
+therefore the pessimistic bound. ``make bound-netlist`` writes it, and signoff/cutring_bound.toml runs the mixer
+and core benches on it at slow_hot in every sign-off run, with rows of the project's own at -12 dB
+(bound_gain, bound_core_gain). ``make bound`` runs the same two benches outside a sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -59,22 +58,22 @@ at slow_hot read the same -11.976 dB and the core bench -12.266 dB against -12.1
    * - Bench at slow_hot
      - Folded (dB)
      - Bound (dB)
-     - Bound lo_ft (dBc)
+     - Bound, commit 0704735 (dB)
    * - mixer
-     - -11.976
+     - -8.722
+     - -10.828
      - -16.949
-     - -39.6
    * - core
-     - -12.193
+     - -9.047
+     - -11.121
      - -17.208
-     - -39.4
 
-The bound loses 5 dB at slow_hot. Every finger of the quad and of the drivers gains gate overlap, and the
-drivers then swing 49 and 54 % of the supply, against 60 and 70 % on the folded view. The folded figures
-come from ``signoff sim signoff/cutring.toml mixer --corner slow_hot`` and
-``signoff sim signoff/cutring_core.toml core --corner slow_hot`` on the same layout. The specification's
--12 dB is missed on the bound by 5 dB, and the gain margin that the bound needs is the next work on the
-circuit.
+The figures come from ``signoff sim signoff/cutring.toml mixer --corner slow_hot --samples 0``,
+``signoff sim signoff/cutring_core.toml core --corner slow_hot`` and ``signoff sim signoff/cutring_bound.toml
+mixer core --corner slow_hot`` on commit 5425112. The bound still loses about 2.1 dB at slow_hot against 5 dB
+before, because the gate biases now reach the rails there and the chain holds its swing, so the extra gate
+capacitance costs less overdrive. The bound is pessimistic, not a prediction: the model's allowance is larger
+than the contact coupling that the extraction leaves out, so silicon is expected between the two views.
 
 Supply routing
 --------------
