@@ -83,8 +83,7 @@ supply nets as resistor networks. ``make routed`` writes the folded extraction w
 drivers' pMOS and nMOS, each load, the tail) on a supply node of its own, joined to the pins by the network
 reduced to a resistor mesh among the pin and branch nodes (``benches/supply.py --mesh``), and runs the mixer at
 tt and slow_hot on it (benches/routed.toml). The ideal figures come from the mixer bench on the same layout
-(``signoff sim signoff/cutring.toml mixer --corner tt,slow_hot --samples 0``). Both were run before the LO
-chain's decoupling was added, as the bound was.
+(``signoff sim signoff/cutring.toml mixer --corner tt,slow_hot --samples 0``), both on commit 5425112.
 
 .. list-table::
    :header-rows: 1
@@ -95,17 +94,15 @@ chain's decoupling was added, as the bound was.
      - lo_ft, ideal (dBc)
      - lo_ft, routed (dBc)
    * - tt
-     - -7.037
-     - -7.101
-     - -43.14
-     - -43.09
+     - -6.257
+     - -6.318
+     - -47.07
+     - -47.03
    * - slow_hot
-     - -11.976
-     - -12.065
-     - -41.11
-     - -41.11
+     - -8.722
+     - -8.780
+     - -44.46
+     - -44.46
 
-The drawn straps cost 0.06 to 0.09 dB of gain and leave lo_ft where it was. Before the redraw the same
-routing resistance took tt to -8.43 dB and -23.7 dBc (design review B2). At slow_hot the routed gain misses the
-specification's -12 dB by 0.065 dB, with the ideal supply meeting it by 0.024 dB, so the gain margin of the next
-work must cover the routing as well.
+The drawn straps cost 0.06 dB of gain and leave lo_ft where it was. Before the redraw of the supply straps the
+same routing resistance took tt to -8.43 dB and -23.7 dBc (design review B2).
