@@ -89,48 +89,50 @@ baseband sources and load) and prints:
      - tau_on (ns)
      - tau_off (ns)
    * - tt
-     - -5.87
-     - -5.88
-     - 0.01
-     - 0.05
-     - 0.14
-     - 13.5
-     - 0.46
+     - -6.24
+     - -6.25
+     - 0.003
+     - 0.17
+     - 0.22
+     - 18.3
+     - 0.45
    * - slow_cold
-     - -5.65
-     - -5.67
-     - 0.01
-     - 0.18
-     - 0.29
-     - 20.5
-     - 0.69
+     - -6.36
+     - -6.35
+     - 0.006
+     - 0.21
+     - 0.54
+     - 23.9
+     - 0.72
    * - slow_hot
-     - -8.63
-     - -8.53
-     - 0.09
-     - 0.11
-     - 0.23
-     - 17.7
-     - 0.75
-   * - fast_cold
-     - -5.36
-     - -5.40
-     - 0.05
-     - 0.08
-     - 0.05
-     - 11.0
-     - 0.47
-   * - fast_hot
-     - -6.55
-     - -6.59
-     - 0.04
-     - 0.11
-     - 0.07
-     - 11.3
+     - -8.71
+     - -8.65
+     - 0.061
+     - 0.18
      - 0.46
+     - 22.5
+     - 0.93
+   * - fast_cold
+     - -5.63
+     - -5.68
+     - 0.047
+     - 0.07
+     - 0.18
+     - 14.4
+     - 0.45
+   * - fast_hot
+     - -6.79
+     - -6.82
+     - 0.030
+     - 0.08
+     - 0.27
+     - 14.7
+     - 0.45
 
-The fall error is largest at the slow corners, where the transistors' envelope drops in about one LO period
-and the model's first-order node needs two or three. The rise error stays under 0.18 of the settled level.
+The figures come from ``make model-params`` on commit 5425112, after the gate biases, the chain and the clamp of
+the gain-margin work. The fall error is largest at the slow corners, where the transistors' envelope drops in
+about one LO period and the model's first-order node needs two or three. The rise error stays under 0.21 of the
+settled level.
 
 The fitted cards of every corner are kept in model/params (make model-params writes them from the
 bench's own fit). The long records of doc/records.rst run on the tt card.
