@@ -141,9 +141,9 @@ Planted fault
 -------------
 
 tests/faults/lo_in_feedback_short.patch draws the LO input stage's feedback resistors a tenth as long as
-intended. Sign-off plants it and expects the gain row to fail, which it does at slow_hot, where the whole
-macro falls to about -27 dB (model bench's transistor run on the patched copy). The model bench on the
-patched copy (``signoff sim signoff/cutring.toml model``, extracted core) shows the model's LO figures
+intended. Sign-off plants it and expects the gain row to fail, which it does at slow_hot, where the mixer
+bench read -17.0 dB with the gate biases and chain of the gain-margin work (``signoff run
+signoff/cutring.toml --only faults``). The model bench on the patched copy, in a run before that work (``signoff sim signoff/cutring.toml model``, extracted core) shows the model's LO figures
 falling with the slip:
 
 .. list-table::
