@@ -154,7 +154,7 @@ corner and writes the fitted cards to model/params, and `make records` runs the 
 doc/records.rst. `make datasheet` writes doc/datasheet.md from the sign-off run that `make test` leaves in
 build/signoff. The other records that CI does not run are `make coupling` (LO coupling to each half, read from
 the extracted core), `make coupling_sweep` (lo_ft against a one-sided coupling capacitor), `make mismatch` (the
-mixer at slow_hot over the 20 seeds), `make settling`, `make bound` (the pessimistic bound, doc/views.rst) and
+mixer at slow_hot over the 20 seeds), `make settling`, `make bound` (the mixer and core benches on the pessimistic bound outside a sign-off run, doc/views.rst) and
 `make routed` (the mixer with the supply routing's resistance, doc/views.rst). Runs land in `build/`, which is
 never committed.
 
@@ -166,9 +166,9 @@ never committed.
 | rtl/ | the wake sequencer cutring_ctrl in SystemVerilog (doc/sequencer.rst) |
 | model/ | the Verilog-A model cutring.va and its fitted parameter cards in params/ (doc/model.rst) |
 | layout/ | core.py draws cutring_core with klayout.db, png.py draws its picture, fold.py writes the extraction with each finger set as m copies of one finger |
-| benches/ | ngspice decks of the specification rows, the shared fixture, the loop bench's command, the supply network check of the drawn core (supply.py with its branch table supply.toml), the view bench (view.py), the package bench, the model bench (model.py with its decks in model/), the sequencer's testbenches in ctrl/ with their command ctrl_sim.py, the flow's timing bench ctrl_flow.py, the model records (records.py), block benches in blocks/, the crossed corners (crossed.toml) and the configurations of make bound and make routed |
+| benches/ | ngspice decks of the specification rows, the shared fixture, the loop bench's command, the supply network check of the drawn core (supply.py with its branch table supply.toml), the view bench (view.py), the package bench, the model bench (model.py with its decks in model/), the sequencer's testbenches in ctrl/ with their command ctrl_sim.py, the flow's timing bench ctrl_flow.py, the model records (records.py), block benches in blocks/, the crossed corners (crossed.toml) and the configuration of make routed |
 | benches/post/ | the tone code and the scripts that turn waveforms and the extraction into figures |
 | flow/ | the OpenROAD flow script of the wake sequencer, its configuration and its SDC |
-| signoff/ | the configurations, the locked rows and the pending list |
+| signoff/ | the configurations (cutring_bound.toml holds the pessimistic bound), the locked rows and the pending list |
 | tests/ | tests of the measurement code with their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the datasheet and its generator, design notes, design review, design failures, bench notes, records and plots |
