@@ -330,8 +330,11 @@ def render(runs, results, commit):
 
     lines += ["### Drive, common mode and spurs", "",
               "Printed by the mixer bench at every corner with the core extracted (signoff/cutring.toml). The switch"
-              " figures are read against each switch's own threshold. The common mode and the spurs are taken"
-              " against the differential USB at the pins.", "",
+              " gates' biases come from one-switch replicas stacked on vcm, so vbn - vbp follows the switches'"
+              " thresholds and runs into the rails at ss, which closes the dead zone between the two pairs"
+              " (doc/design.rst, Switch gate biases). The switch figures are read against each switch's own"
+              " threshold. The common mode and the spurs are taken against the differential USB at the pins."
+              " The specification holds the power at tt only.", "",
               *corner_table(runs, "cutring", "mixer", CORNER_FIGURES), ""]
 
     _, _, model_gain = worst(runs, "cutring", "model", "gain_model_db")
