@@ -1,6 +1,6 @@
 .subckt cutring_bb bbp bbn vcm ena enb vdd vss
 * SHUNTS
-xshunt_p bbp vcm vss rppd w=10u l=2.7u ; 77 ohm, 100 ohm differential with the commutation load and the core's feedforward
+xshunt_p bbp vcm vss rppd w=10u l=2.7u ; 77 ohm, 93 to 109 ohm differential over the corners with the overlapping switches' load
 xshunt_n bbn vcm vss rppd w=10u l=2.7u ; matched to xshunt_p
 
 * BANDWIDTH CAPACITANCE

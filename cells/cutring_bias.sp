@@ -38,7 +38,7 @@ xrep_on_p rep_top enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; power-down switc
 xrep_top rep_top rep_n vss rppd w=1u l=1.5u ; 450 ohm, vbn 10 mV under vdd at slow_cold
 xrep_n rep_n rep_n vcm vss sg13_lv_nmos w=30u l=0.13u ng=10 ; about one nMOS switch, above threshold density at its current
 xrep_p rep_p rep_p vcm vdd sg13_lv_pmos w=75u l=0.13u ng=25 ; about one pMOS switch, same finger as the quad
-xrep_bot rep_p rep_bot vss rppd w=1u l=1.7u ; 500 ohm, the pMOS replica needs the wider margin
+xrep_bot rep_p rep_bot vss rppd w=1u l=1.7u ; 500 ohm, vbp 10 mV over vss at slow_cold
 xrep_on_n rep_bot ena vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; power-down switch, 80 ohm like xrep_on_p
 
 * OUTPUT SWITCHES AND PARKING
