@@ -160,6 +160,16 @@ pMOS gates over the oxide limit at wake
   supply, and the first rising edge of drv_p lifts gp to about 2.4 V. A small pMOS from gp to vdd, gate on
   vdd, now clamps gp near vdd plus a threshold. It is off in operation, where gp stays below vdd.
 
+gp clamp over its own oxide limit
+  The stress bench did not read the clamp. Read at last, its gate on vdd saw 1.80 V across the oxide in
+  steady state at fast_cold (1.75 V at fast_hot), because gp swings down to -0.49 V there once vbn and vbp
+  reach past the thresholds, and xmp2 read 1.652 V at wake with the chain of the gain-margin work
+  (``signoff sim benches/blocks.toml stress --corner fast_cold,fast_hot``, schematic). With the old biases the
+  clamp stood near 1.67 V. The clamp's gate now sits 0.24 V under vdd once the tail mirror runs (a 2.4 kohm
+  rppd from vdd and a one-finger sink on vtail). Without a capacitor on that node the clamp's overlap lifted
+  its gate at the wake edge and xmp2 read 1.660 V, so 0.49 pF to vdd holds it. A 16 um clamp left xmp2 at
+  1.631 V and 20 um at 1.620 V. The clamp is 20 um, and every device reads 1.62 V or less.
+
 Quad fingers of 4 um
   Switches drawn with 4 um fingers overran the fixed rows of the layout script and shorted bbp to bbn. The
   switches keep 3 um fingers, 11 for the nMOS (33 um) and 27 for the pMOS (81 um).
