@@ -5,6 +5,11 @@ cutring burst bench, wake-up from sleep with an AC-coupled baseband driver
 .param trst=5n ttx=60n
 .include $ROOT/benches/fixture.sp
 
+* The sequenced run at slow_cold stopped 1.25 fs after its start, with the time step collapsing on the
+* bench reference's supply while the iref pin sits open at that supply. Ten times the default gmin
+* (10 pA at 1 V on each junction) lets it start.
+.option gmin=1e-11
+
 * BASEBAND FROM A 100 OHM SOURCE, AC-COUPLED WITH 1 NF A SIDE
 * The driver's common mode is ground. The operating point is taken asleep, so the coupling
 * capacitors start charged to the sleep level of vcm.

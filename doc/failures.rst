@@ -358,6 +358,14 @@ Attempt 3, feedforward from each mixer node to its own output
   the common mode read only -13.7 dBc at tt and -10.0 dBc at slow_hot. The feedforward was not taken. The
   best figure stays that of the design without it.
 
+Burst run stopped at its start at slow_cold
+  In the .ci/run of commit ee18d9f the burst bench's sequenced run at slow_cold stopped 1.25 fs after its
+  start with the time step too small on the bench reference's supply (vdd_refo), while the iref pin sat open
+  at that supply in sleep. signoff counted the run as giving no value, so function and wakeup errored there.
+  The other corners and the reference run were unaffected. Neither method=trap nor rshunt=1e12 let it start,
+  and ten times the default gmin (1e-11 S) did. The burst deck now sets it, and the bench then read -6.39 dB
+  and a wake-up of 37 ns at slow_cold (``signoff sim signoff/cutring.toml burst``, every corner).
+
 Views and supply
 ----------------
 
