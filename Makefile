@@ -1,7 +1,9 @@
 CONFIG := signoff/cutring.toml
 CORNER ?= tt
 PYTHON ?= python3
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names and deletes them, so two
+# layout builds at once (signoff builds each planted layout fault beside the others) need one folder each.
+KLAYOUT := TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all setup setup-test layout extract bound-netlist bound layout-png supply-mesh routed rtl coupling coupling_sweep mismatch mixer bench test tones signoff settling blocks crossed flow model model-params records datasheet clean
 
