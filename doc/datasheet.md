@@ -99,7 +99,7 @@ The same extraction with pre_layout=1 on every MOS of the core, which restores t
 
 | row | what | limit | min | typical (tt) | max | where | status |
 |---|---|---|---|---|---|---|---|
-| bound_gain | USB conversion gain of the whole macro with the drawn core at pre_layout=1, the margin against 25 to 45 % more gate capacitance than the signed view | at least -12 dB | -10.83 |  | -10.83 | slow_hot | pass |
+| bound_gain | USB conversion gain of the whole macro with the drawn core at pre_layout=1 | at least -12 dB | -10.83 |  | -10.83 | slow_hot | pass |
 | bound_core_gain | USB conversion gain of the drawn core alone at pre_layout=1 | at least -12 dB | -11.12 |  | -11.12 | slow_hot | pass |
 
 ### Drive, common mode and spurs
