@@ -74,8 +74,8 @@ The chain is sized for its edge rate at slow_hot, where the gain is shortest, ra
 tt. Stages 1 and 2 are twice and stage 3 1.5 times an earlier cut, stages 4 and 5 1.15 times, and each series
 nMOS on ena is four to six times its stage's nMOS. The offset reference leaves under 1 uA of offset current at
 tt against about 2 uA before, which pays for the larger stages there. The drivers then swing 76 and 88 % of the
-supply at slow_hot against 58 and 68 %, for 19.15 mW at tt against 18.05 mW (Design failures, LO chain too slow
-at slow_hot). The power at the fast corners rose to about 25.2 mW, where the specification does not hold it.
+supply at slow_hot against 58 and 68 %, for 19.15 mW at tt against 18.05 mW (mixer bench, extracted core,
+before the clamp's gate bias added 0.2 mW; Design failures, LO chain too slow at slow_hot). The power at the fast corners rose to about 25.2 mW, where the specification does not hold it.
 
 The input stage is such a stage with the 50 ohm termination and a pMOS header. Each of the five chain stages
 has an nMOS on ena in series with its pull-down and a small pull-up on ena, so each stage is a NAND2 with ena
@@ -480,4 +480,5 @@ because the input resistance is now 101 ohm there. The RF coupling and the buffe
 
 The pessimistic bound (signoff/cutring_bound.toml, doc/views.rst) reads -10.83 dB on the mixer bench and
 -11.12 dB on the core bench at slow_hot, against -12 dB. With 1 nH and 0.1 ohm on each supply pin the
-package bench reads -8.74 dB at slow_hot, 0.06 dB under the ideal supply.
+package bench reads -8.78 dB at slow_hot, 0.06 dB under the ideal supply (both from the .ci/run of commit
+aaacbc8).

@@ -202,6 +202,17 @@ def swing(window, name, frequency):
     return float(troughs.max()), float(peaks.min())
 
 
+def _threshold(window, column, polarity):
+    """A switch's constant threshold column, by its magnitude for a pMOS (polarity -1)."""
+    levels = window[column]
+    if np.ptp(levels) > 1e-6:
+        raise MeasurementError(f"threshold column {column} is not constant")
+    vth = float(levels[0]) if polarity > 0 else abs(float(levels[0]))
+    if not 0 < vth < 1.5:
+        raise MeasurementError(f"threshold {column} of {levels[0]:.4g} V is not a threshold voltage")
+    return vth
+
+
 def least_peak_overdrive(window, gate, devices, frequency, polarity):
     """Least over periods and devices of the peak of v(gate) - v(source), less the threshold.
 
@@ -214,12 +225,7 @@ def least_peak_overdrive(window, gate, devices, frequency, polarity):
         raise MeasurementError("no device to take an overdrive from")
     least = math.inf
     for source, threshold in devices:
-        levels = window[threshold]
-        if np.ptp(levels) > 1e-6:
-            raise MeasurementError(f"threshold column {threshold} is not constant")
-        vth = float(levels[0]) if polarity > 0 else abs(float(levels[0]))
-        if not 0 < vth < 1.5:
-            raise MeasurementError(f"threshold {threshold} of {levels[0]:.4g} V is not a threshold voltage")
+        vth = _threshold(window, threshold, polarity)
         drive = polarity * (window[gate] - window[source])
         _, peaks = _period_extremes(window, drive, frequency, f"{gate} - {source}")
         least = min(least, float(peaks.min()) - vth)
@@ -238,12 +244,7 @@ def conduction_fractions(window, gate_n, gate_p, nmos, pmos):
     def conducting(gate, devices, polarity):
         on = np.zeros(len(window.time), dtype=bool)
         for source, threshold in devices:
-            levels = window[threshold]
-            if np.ptp(levels) > 1e-6:
-                raise MeasurementError(f"threshold column {threshold} is not constant")
-            vth = abs(float(levels[0]))
-            if not 0 < vth < 1.5:
-                raise MeasurementError(f"threshold {threshold} of {levels[0]:.4g} V is not a threshold voltage")
+            vth = _threshold(window, threshold, polarity)
             on |= polarity * (window[gate] - window[source]) > vth
         return on
 
